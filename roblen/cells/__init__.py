@@ -1,0 +1,1 @@
+"""Typed layout primitives and the cells built from them."""
