@@ -54,12 +54,16 @@ def abstract(cell, ports, generator):
     metals = {metal: db.Region(flat.shapes(layer(layout, metal))).merged() for metal in kit.METALS}
     pins = {name: [] for name in ports}
     obstructions = {metal: region.dup() for metal, region in metals.items()}
+
+    # The kit's LVS deck cuts the top metals at IND edges, so a winding's pins end there.
+    windings = db.Region(flat.shapes(layer(layout, "IND")))
     for metal in kit.METALS:
+        pieces = metals[metal] - windings if metal in ("TopMetal1", "TopMetal2") else metals[metal]
         for name, position in _port_texts(flat, metal):
             if name not in pins:
                 continue
             probe = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
-            touched = metals[metal].interacting(probe)
+            touched = pieces.interacting(probe)
             if touched.is_empty():
                 raise LefError(f"{cell.name}: label {name} on {metal} lies on no metal")
             pins[name].append((metal, touched))

@@ -51,7 +51,8 @@ class Primitive:
         return cell
 
     def lef(self):
-        cell = self.gds(drawing.new_layout())
+        layout = drawing.new_layout()
+        cell = self.gds(layout)
         return lef_writer.abstract(cell, self.ports, self.generator)
 
     def write_views(self, folder):

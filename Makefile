@@ -1,0 +1,38 @@
+PYTHON ?= python3
+ROBLEN = $(PYTHON) -m roblen.cli
+EXTRACTED = lcsection ind_hairpin ind_octagon ind_pair
+
+.PHONY: all build extract views test signoff coupling clean
+
+all: build extract
+
+# DRAWN VIEWS
+build:
+	$(ROBLEN) build --out build
+
+views: build
+	cp build/spice/*.spice spice/
+	cp build/lef/*.lef lef/
+	cp build/couplings/*.json couplings/
+
+# OWN EXTRACTION
+extract: build
+	@mkdir -p build/pex
+	for cell in $(EXTRACTED); do \
+	  $(ROBLEN) extract --gds build/gds/$$cell.gds --cell $$cell \
+	    --windings build/windings/$$cell.json --schematic build/spice/$$cell.spice \
+	    --out build/pex/$$cell.spice --work build/extract/$$cell || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: build extract
+	signoff run signoff/dlc6.toml
+
+# coupling reaches the simulation (doc/reports/first-section.md)
+coupling: build extract
+	signoff sim signoff/dlc6.toml coupling --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The dlc6 plan was read before any design work by reviewers who had no part in it, and a probe of ``signoff`` on test cells with custom windings ran beside them. Each finding below has a failing case, the fix, and the test or run that covers it. Where the part is not built yet, the issue that will build it is named instead: the inductance model and sizer (issue 3), the benches (issue 4), and the whole block (a later issue). A second reading of the plan, later, gave two more cases (C1 and C2 at the end).
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 26 25 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - Equation (7) of the reference cannot set gm and k
+     - high
+     - At W = 20 um and 0.9 mA (gm 7 mS), L = 0.57 nH and k = 0.25 the pole is at 14 GHz and the zero at 644 GHz, so \|Ac\| falls to 0.57 at 20 GHz. Reaching 1 needs k\ :sup:`2` gm Z0 > 1, which is 80 mS per device at k = 0.5.
+     - The sizer reports (7) as the reference's estimate and chooses W, k and Rt from a one-section ngspice sweep.
+     - Issue 3: a CLI test of the nominal ``roblen size`` and the one-section study.
+   * - 2
+     - No half-section ends
+     - high
+     - A bare L at the input and a full C at the output give \|S11\| = \|S22\| = -8.1 dB at 11.2 GHz for fc = 28 GHz (lossless ideal ladder). With C/2 ends the same ladder gives -21 and -13 dB.
+     - Pi sections with half the capacitance at each end. LcSection carries a trim capacitor and a half device at each end of its line winding.
+     - The LcSection schematic test (one Ct and one W/2 device per end, per side). The ladder test against the closed form is issue 3, and the sp bench at every corner is issue 4.
+   * - 3
+     - Winding capacitance uncounted or counted twice
+     - high
+     - Magic extracts the winding metal (50 to 70 fF to the shield) and a model with its own capacitance would add it again. 60 fF extra moves fc from 28 to 25 GHz.
+     - ``roblen extract`` runs Magic on a copy whose windings are cut at the middle, so each half's capacitance lands on its own end node, and inserts the inductor2 instance between the ends. The inductor model holds L and R only.
+     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. The hold of each node's capacitance to sizing.json within 5 % is issue 3.
+   * - 4
+     - The extraction and the k hand-off cannot pass signoff
+     - high
+     - signoff cannot extract a cell with inductors, refuses a K line in any netlist it compares, and ngspice 45 misses the inductors of a K inside a subcircuit.
+     - roblen writes its own extracted netlist. The benches add K lines at the top of the deck by flattened name, matched to the windings by their nets.
+     - The first section through ``signoff run`` in CI (drc, lvs and pex of every listed cell), and the coupling bench run in doc/reports/first-section.md, whose \|S21\| differs between the table's k and k = 0.
+   * - 5
+     - The start-up bench never biases the line
+     - high
+     - With a 2 kOhm feed the DC blocks take 130 ns to 4 us to settle, so the gates sit 9 to 31 mV off at the 5 ns kick.
+     - DC blocks start at their operating-point voltage, and the bench fails when any gate is more than 5 mV off at the kick.
+     - Issue 4: the start-up bench on a tank with negative resistance (must fail) and on a damped one (must pass).
+   * - 6
+     - The opened-line fault cannot fail S21
+     - high
+     - With one side opened \|Sdd21\| drops 6 dB flat, and the relative bandwidth row still passes.
+     - The locked row passband_gain holds \|Sdd21\| at 1 GHz. The open is planted in the generator.
+     - The block's [[fault]] entry with fails = spec:passband_gain, in a later issue. It stands in signoff/pending until then.
+   * - 7
+     - Worst power is at a corner that no run covered
+     - medium
+     - An rppd-fed mirror gives 14.0 mW at tt and 19.9 mW at ff, res bcs, 125 C, 1.26 V.
+     - The locked corner fast_hot and a tt target of 14 mW at most.
+     - The power row at fast_hot (issue 4 and the block). The corner is in the locked limits today.
+   * - 8
+     - The W-halved fault may be uncatchable
+     - medium
+     - With half-section ends and fc = 28 GHz the uncompensated line reaches 21.5 GHz at slow_hot, so halving W keeps the bandwidth above 20 GHz.
+     - The sizer prints the slow_hot bandwidth at VDDC = 0 V and at W/2. If it stays above 20 GHz the fault is a listed miss with that analysis. The line is never made lossier.
+     - Issue 3 (the sizer's printout) and the block's fault entry or its listed miss.
+   * - 9
+     - k and winding capacitance have no independent check
+     - medium
+     - A sweep that compares the Greenhouse sum with a model built on the same mutual term would pass a wrong mutual term or sign.
+     - k and its sign against a hand calculation on two straight parallel conductors, and the kit's inductor2 and inductor3 estimates as outside references.
+     - tests/test_inductance.py (hand calculation) and tests/test_coupling.py (a reversed winding changes the sign). The kit's PCell estimates are issue 3.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - #
+     - case
+     - what we did
+     - covered by
+   * - C1
+     - Only a section's own line and drain windings were to be coupled in the benches, while Ls(i) is as close to Lm(i+1), and facing P and N windings couple too.
+     - The coupling table holds every pair of windings in a cell whose \|k\| exceeds 0.01, across sections and sides, each with its sign from the drawn paths. The benches write a K line for each.
+     - tests/test_coupling.py (a pair just over and just under the threshold), and the LcSection table, which holds the cross-side pairs.
+   * - C2
+     - ngspice takes the polarity of K from each inductor's first node, and extraction may list a winding as t(1) d(1).
+     - The table stores each winding's from and to nets. The bench matches an instance by its nets and reverses k once for each winding listed the other way round.
+     - tests/test_couplings.py: an instance with LA and LB swapped simulates the same \|S21\| as the original.

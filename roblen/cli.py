@@ -1,0 +1,40 @@
+"""The roblen command."""
+
+import argparse
+import sys
+
+
+def _build(arguments):
+    from . import build
+    return build.main(arguments)
+
+
+def _extract(arguments):
+    from . import extract
+    return extract.main(arguments)
+
+
+COMMANDS = {
+    "build": (_build, "draw every cell and write its GDS, SPICE, LEF, windings and coupling table"),
+    "extract": (_extract, "write the extracted netlist of a cell with windings"),
+}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="roblen")
+    parser.add_argument("command", choices=sorted(COMMANDS), help="; ".join(
+        f"{name}: {text}" for name, (_, text) in sorted(COMMANDS.items())))
+    if not argv or argv[0] in ("-h", "--help"):
+        parser.print_help()
+        return 0 if argv else 2
+    command, rest = argv[0], argv[1:]
+    if command not in COMMANDS:
+        parser.print_usage(sys.stderr)
+        print(f"roblen: unknown command {command!r}", file=sys.stderr)
+        return 2
+    return COMMANDS[command][0](rest)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

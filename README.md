@@ -1,0 +1,54 @@
+# roblen
+
+roblen is a Python library of typed layout primitives for the IHP SG13G2 1.2 V NMOS devices, and the blocks that we build from them. The first block is dlc6, a differential NMOS-only distributed loss-compensation line with six sections for the front end of an ADC-based wireline receiver. Each section is a pi of a TopMetal2 line winding between two shunt capacitances, which are mostly the gates of common-source sg13_lv_nmos devices. The drains feed a second winding that is magnetically coupled to the line winding, so at high frequency the drain current is coupled back into the line and makes up for its loss. The design is in doc/ and in the team's architecture note. Its review table is doc/design_review.rst.
+
+This release holds the primitives and one differential section, LcSection, taken through layout, our own extraction and `signoff`. The block itself is not built yet, so every row of its specification stands open in signoff/pending.
+
+## Cells
+
+| cell | what it is | ports |
+|---|---|---|
+| diffpair | two interdigitated sg13_lv_nmos with dummies in a guard ring | DA GA DB GB VSS |
+| guardring | closed p+ substrate ring on Activ and Metal1 | VSS |
+| ind_octagon, ind_hairpin | one-turn TopMetal2 winding in its own IND region | LA LB VSS |
+| ind_pair | two edge-coupled hairpins with a Metal1 shield | A1 B1 A2 B2 VSS |
+| ind_serpentine | a meander winding, kept as a primitive | LA LB VSS |
+| rppd_term | kit rppd with contacts and guard ring | A B VSS |
+| mim_array | cap_cmim units with shared plates | PLUS MINUS |
+| shield | patterned Metal1 strips tied to VSS | VSS |
+| lcsection | one differential pi-section of dlc6 | INP INN OUTP OUTN VDDC VSS |
+
+Every cell is a frozen dataclass whose fields take SI numbers or SPICE strings ("2u", "265p", "1.5k"). A field checks its unit and the kit's minimum and snaps lengths to the 5 nm grid. Each cell writes its own `spice()`, `gds()` and `lef()`, and the schematic is written from the dataclass, apart from the layout.
+
+## Set-up on a fresh machine
+
+The main job builds every view from source, runs the tests and the whole sign-off:
+
+    bash .ci/run
+
+The tests alone, after the same installation:
+
+    python3.11 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && PATH=$PWD/build/venv/bin:$PATH python -m pytest -q
+
+## Tools
+
+| tool | version | used for |
+|---|---|---|
+| Python | 3.11 | roblen, with numpy, scipy, scikit-rf, klayout, jinja2 and pytest from PyPI |
+| KLayout | 0.30 | the kit's PCells (`klayout -zz -r`) and the kit's DRC and LVS decks under signoff |
+| Magic | 8.3 | our own extraction of cells with windings (`roblen extract`) |
+| ngspice | 45 | benches, with the kit's models |
+| signoff | 1.6 | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+
+`signoff` is a tool that the project needs and does not contain. `signoff run signoff/dlc6.toml` judges what the build made, and its last line is the verdict. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and only SIGNOFF PASS is signed off. The specification's corners and rows are locked in signoff/dlc6.limits.toml, a copy of the team's lock.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| build | draws every cell into build/gds, build/spice, build/lef, build/windings and build/couplings |
+| views | copies the built SPICE, LEF and coupling tables into the committed spice/, lef/ and couplings/ |
+| extract | writes build/pex/CELL.spice for every cell with windings |
+| test | runs pytest |
+| signoff | runs the whole sign-off |
+| coupling | runs the coupling bench on lcsection at tt |
