@@ -1,6 +1,6 @@
 PYTHON ?= python3
 ROBLEN = $(PYTHON) -m roblen.cli
-EXTRACTED = lcsection ind_hairpin ind_octagon ind_pair
+EXTRACTED = ind_octagon ind_hairpin ind_pair ind_serpentine lcsection
 
 .PHONY: all build extract views test signoff coupling clean
 

@@ -1,0 +1,25 @@
+"""The cells that roblen build draws and signoff judges."""
+
+from .cells.diffpair import DiffPair
+from .cells.guardring import GuardRing
+from .cells.inductor import CoupledInductor
+from .cells.mim import MimArray
+from .cells.rppd import RppdTerm
+from .cells.section import LcSection
+from .cells.shield import Shield
+
+
+def cells():
+    return [
+        DiffPair(name="diffpair", w="10u", l="0.13u", fingers=4),
+        GuardRing(name="guardring", width="20u", height="8u"),
+        Shield(name="shield", width="80u", height="60u"),
+        CoupledInductor(name="ind_octagon", shape="octagon", width="8u", diameter="100u"),
+        CoupledInductor(name="ind_hairpin", shape="hairpin", width="8u", length="200u", span="60u"),
+        CoupledInductor(name="ind_pair", shape="hairpin", width="8u", length="200u", span="60u",
+                        pair=True, gap="4u", shield=True),
+        CoupledInductor(name="ind_serpentine", shape="serpentine", width="8u", length="100u", span="20u", legs=4),
+        RppdTerm.for_resistance("rppd_term", 150, "2u"),
+        MimArray(name="mim_array", w="5u", l="5u", columns=2, rows=2),
+        LcSection(name="lcsection"),
+    ]

@@ -1,0 +1,298 @@
+"""One differential pi-section of the loss-compensation line, P side above the axis and N side mirrored below."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import kit, units
+from .. import layout as drawing
+from .base import CellError, Primitive
+from .diffpair import DiffPair
+from .inductor import CoupledInductor
+from .mim import MimArray
+from .rppd import RppdTerm
+from .shield import TAP_UM, draw_tap
+
+# VERTICAL PLAN, um above the axis on the P side
+WINDING_BASE = 40.0     # lower edge of the IND regions
+DRAIN_TRACK = (10.5, 13.5)  # Metal3 track that joins both drains to the drain winding
+TRIM_BASE = 18.0        # lower edge of the trim capacitors' Metal5
+TERMINATION_PAD = 20.0  # centre of the termination's A pad
+VDDC_CLEARANCE = 4.0    # VDDC riser past the drain winding's outer lead
+STACK = 3.0             # via stack pad
+
+SIDES = {"P": 1, "N": -1}
+
+
+def _mirror(sign):
+    """P side as drawn, N side mirrored about the axis."""
+    return db.Trans(db.Trans.M0 if sign < 0 else db.Trans.R0, 0, 0)
+
+
+@dataclass(frozen=True)
+class LcSection(Primitive):
+    """Line winding Lm from IN to OUT, drain winding Ls from D to T, with half the device at each end.
+
+    Each side holds Lm and Ls as an edge-coupled hairpin pair over a Metal1 shield. A DiffPair at
+    each end of Lm carries the P and N halves (w_device / 2 each), with gates on the line and drains
+    on D. Rt (rppd) joins T to VDDC, and a trim capacitor Ct sits at each end of Lm.
+    drain_reversed puts D on the outer arm of Ls, which reverses the sign of the coupling.
+    """
+
+    name: str = "lcsection"
+    w_device: float | str = "20u"
+    l_device: float | str = "0.13u"
+    fingers: int = 4
+    winding_width: float | str = "8u"
+    winding_length: float | str = "300u"
+    winding_span: float | str = "60u"
+    winding_gap: float | str = "4u"
+    drain_reversed: bool = False
+    rt_ohm: float | str = "150"
+    rt_width: float | str = "2u"
+    ct_side: float | str = "7u"
+
+    def __post_init__(self):
+        if not self.name or not self.name.replace("_", "").isalnum():
+            raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
+        if not isinstance(self.drain_reversed, bool):
+            raise CellError(f"drain_reversed = {self.drain_reversed!r}: True or False")
+        w_device = units.length("w_device", self.w_device, minimum=2 * kit.MIN_W_NMOS)
+        object.__setattr__(self, "w_device", w_device)
+        object.__setattr__(self, "l_device", units.length("l_device", self.l_device, minimum=kit.MIN_L_NMOS))
+        object.__setattr__(self, "rt_ohm", units.quantity("rt_ohm", self.rt_ohm, "ohm"))
+        for field in ("winding_width", "winding_length", "winding_span", "winding_gap", "rt_width", "ct_side"):
+            object.__setattr__(self, field, units.length(field, getattr(self, field)))
+
+        # the parts check their own limits
+        self.pair_device
+        self.windings_cell
+        self.termination
+        self.trim
+
+    # PARTS
+    @property
+    def pair_device(self):
+        return DiffPair(name=f"{self.name}_pair", w=self.w_device / 2, l=self.l_device,
+                        fingers=self.fingers, shared_source=True)
+
+    @property
+    def windings_cell(self):
+        return CoupledInductor(name=f"{self.name}_windings", shape="hairpin", width=self.winding_width,
+                               length=self.winding_length, span=self.winding_span, pair=True,
+                               gap=self.winding_gap, reversed=(False, self.drain_reversed), shield=True)
+
+    @property
+    def termination(self):
+        return RppdTerm.for_resistance(f"{self.name}_rt", self.rt_ohm, self.rt_width)
+
+    @property
+    def trim(self):
+        return MimArray(name=f"{self.name}_ct", w=self.ct_side, l=self.ct_side)
+
+    @property
+    def ports(self):
+        return ("INP", "INN", "OUTP", "OUTN", "VDDC", "VSS")
+
+    def _side_nets(self, side, nets):
+        return {"IN": nets[f"IN{side}"], "OUT": nets[f"OUT{side}"], "D": f"D{side}", "T": f"T{side}",
+                "VDDC": nets["VDDC"], "VSS": nets["VSS"]}
+
+    # NETLIST
+    def spice_lines(self, prefix, nets):
+        lines = []
+        p, n = self._side_nets("P", nets), self._side_nets("N", nets)
+        pair = self.pair_device
+        for end, gate in (("0", "IN"), ("1", "OUT")):
+            lines += pair.spice_lines(f"{prefix}D{end}", {"DA": p["D"], "GA": p[gate], "DB": n["D"],
+                                                         "GB": n[gate], "VSS": nets["VSS"]})
+        for side, side_nets in (("P", p), ("N", n)):
+            lines += self.windings_cell.spice_lines(f"{prefix}{side}", self._winding_nets(side_nets))
+            lines += self.termination.spice_lines(f"{prefix}R{side}", {"A": side_nets["T"], "B": side_nets["VDDC"],
+                                                                      "VSS": side_nets["VSS"]})
+            for end, node in (("0", "IN"), ("1", "OUT")):
+                lines += self.trim.spice_lines(f"{prefix}C{end}{side}", {"PLUS": side_nets[node],
+                                                                         "MINUS": side_nets["VSS"]})
+        return lines
+
+    def _winding_nets(self, side_nets):
+        return {"A1": side_nets["IN"], "B1": side_nets["OUT"], "A2": side_nets["D"], "B2": side_nets["T"],
+                "VSS": side_nets["VSS"]}
+
+    def windings(self, prefix="", nets=None):
+        """The four windings' records in the section's own coordinates (um)."""
+        nets = nets or {port: port for port in self.ports}
+        records = []
+        for side, sign in SIDES.items():
+            local = self.windings_cell.windings(f"{prefix}{side}", self._winding_nets(self._side_nets(side, nets)))
+            for record in local:
+                record = dict(record)
+                flip = (lambda x, y, s=sign: [x, round(s * (y + WINDING_BASE), 4)])
+                record["path"] = [flip(x, y) for x, y in record["path"]]
+                record["la_point"] = flip(*record["la_point"])
+                record["lb_point"] = flip(*record["lb_point"])
+                left, bottom, right, top = record["cut"]
+                ys = sorted((sign * (bottom + WINDING_BASE), sign * (top + WINDING_BASE)))
+                record["cut"] = [left, round(ys[0], 4), right, round(ys[1], 4)]
+                records.append(record)
+        return records
+
+    # LAYOUT
+    def draw(self, cell):
+        layout = cell.layout()
+        windings = self.windings_cell
+        drawn, _ = windings._layout()
+        line, drain = drawn
+        lead = {name: sum(span) / 2 for name, span in zip(("IN", "OUT"), line.lead_spans())}
+        lead.update({name: sum(span) / 2 for name, span in zip(("D", "T"), drain.lead_spans())})
+        lead_bottom = WINDING_BASE - 4.0
+
+        pair_cell = self.pair_device.gds(layout)
+        rt_cell = self.termination.gds(layout)
+        ct_cell = self.trim.gds(layout)
+        winding_cell = windings.gds(layout)
+
+        pads = _labels(pair_cell)
+        pair_middle = (pads["GA"][1] + pads["GB"][1]) / 2
+        for end, gate in (("0", "IN"), ("1", "OUT")):
+            dx = lead[gate] - pads["GA"][0]
+            _flat_copy(cell, pair_cell, db.DTrans(dx, -pair_middle))
+
+        for side, sign in SIDES.items():
+            names = {"A1": f"IN{side}", "B1": f"OUT{side}", "A2": f"D{side}", "B2": f"T{side}", "VSS": "VSS"}
+            _flat_copy(cell, winding_cell, db.DTrans(0, WINDING_BASE) if sign > 0
+                       else db.DTrans(db.DTrans.M0, 0, -WINDING_BASE), names)
+            self._draw_side(cell, side, sign, lead, lead_bottom, pads, pair_middle, rt_cell, ct_cell)
+
+        # VSS label on the first pair's ring
+        ring_x, ring_y = pads["VSS"]
+        drawing.label(cell, "Metal1.text", "VSS", lead["IN"] - pads["GA"][0] + ring_x, ring_y - pair_middle)
+
+        # VDDC riser across the axis
+        x = lead["T"] + STACK / 2 + VDDC_CLEARANCE
+        top = TERMINATION_PAD + self._rt_pad_rise(rt_cell) + STACK / 2
+        drawing.box(cell, "Metal3", x, -top, x + STACK, top)
+        drawing.label(cell, "Metal3.text", "VDDC", x + STACK / 2, 0.0)
+
+        # the parts were copied flat
+        for part in (pair_cell, rt_cell, ct_cell, winding_cell):
+            layout.prune_cell(part.cell_index(), -1)
+
+    def _rt_pad_rise(self, rt_cell):
+        pads = _labels(rt_cell)
+        return pads["B"][1] - pads["A"][1]
+
+    def _draw_side(self, cell, side, sign, lead, lead_bottom, pads, pair_middle, rt_cell, ct_cell):
+        def y(value):
+            return sign * value
+
+        def box(name, left, bottom, right, top):
+            low, high = sorted((y(bottom), y(top)))
+            drawing.box(cell, name, left, low, right, high)
+
+        def stack(bottom_metal, top_metal, x, centre_y):
+            low, high = sorted((y(centre_y - STACK / 2), y(centre_y + STACK / 2)))
+            drawing.via_stack(cell, bottom_metal, top_metal, x - STACK / 2, low, x + STACK / 2, high)
+
+        half = units.um(self.winding_width) / 2
+        gate_pad_y = pads["GA"][1] - pair_middle
+        drain_pad_y = pads["DA"][1] - pair_middle
+
+        # GATES: line leads down onto the pairs' gate pads
+        for gate in ("IN", "OUT"):
+            dx = lead[gate] - pads["GA"][0]
+            stack("Metal2", "TopMetal2", lead[gate], gate_pad_y)
+            box("TopMetal2", lead[gate] - half, gate_pad_y - STACK / 2, lead[gate] + half, lead_bottom)
+
+            # drains up to the Metal3 track
+            drain_x = pads["DA"][0] + dx
+            stack("Metal2", "Metal3", drain_x, drain_pad_y)
+            box("Metal3", drain_x - STACK / 2, drain_pad_y, drain_x + STACK / 2, DRAIN_TRACK[1])
+
+        # DRAIN: track to the drain winding's D lead
+        first = pads["DA"][0] + lead["IN"] - pads["GA"][0]
+        box("Metal3", first - STACK / 2, DRAIN_TRACK[0], lead["D"] + STACK / 2, DRAIN_TRACK[1])
+        middle = sum(DRAIN_TRACK) / 2
+        stack("Metal3", "TopMetal2", lead["D"], middle)
+        box("TopMetal2", lead["D"] - half, middle - STACK / 2, lead["D"] + half, lead_bottom)
+
+        # TERMINATION: T lead onto Rt's A pad, B pad to the VDDC riser
+        rt = _labels(rt_cell)
+        dx, dy = lead["T"] - rt["A"][0], TERMINATION_PAD - rt["A"][1]
+        _flat_copy(cell, rt_cell, db.DTrans(dx, y(dy)) if sign > 0 else db.DTrans(db.DTrans.M0, dx, y(dy)))
+        a_y = TERMINATION_PAD
+        b_y = rt["B"][1] + dy
+        stack("Metal2", "TopMetal2", lead["T"], a_y)
+        box("TopMetal2", lead["T"] - half, a_y - STACK / 2, lead["T"] + half, lead_bottom)
+        stack("Metal2", "Metal3", lead["T"], b_y)
+        riser = lead["T"] + STACK / 2 + VDDC_CLEARANCE
+        box("Metal3", lead["T"] - STACK / 2, b_y - STACK / 2, riser + STACK, b_y + STACK / 2)
+
+        # TRIM: Ct inside the line hairpin at each end, top plate to the lead on TopMetal1
+        ct_box = ct_cell.dbbox()
+        plate = db.Region(ct_cell.begin_shapes_rec(drawing.layer(ct_cell.layout(), "TopMetal1"))).bbox()
+        plate_bottom, plate_top = plate.bottom * drawing.DBU, plate.top * drawing.DBU
+        for gate, toward in (("IN", 1), ("OUT", -1)):
+            inner = lead[gate] + toward * (half + 3.0)
+            left = inner if toward > 0 else inner - ct_box.width()
+            dx, dy = left - ct_box.left, TRIM_BASE - ct_box.bottom
+            _flat_copy(cell, ct_cell, db.DTrans(dx, y(dy)) if sign > 0 else db.DTrans(db.DTrans.M0, dx, y(dy)))
+
+            # the strap keeps the plate's height, so no TopMetal1 notch comes near the MIM (MIM.e)
+            low, high = plate_bottom + dy, plate_top + dy
+            centre = left + ct_box.width() / 2
+            box("TopMetal1", min(lead[gate] - half + 0.5, centre), low, max(lead[gate] + half - 0.5, centre), high)
+            cut_low, cut_high = sorted((y(low), y(high)))
+            drawing.cut_array(cell, "TopVia2", lead[gate] - half + 0.5, cut_low, lead[gate] + half - 0.5, cut_high,
+                              kit.RULES["TV2.a"], kit.RULES["TV2.b"], kit.RULES["TV2.c"])
+            box("TopMetal2", lead[gate] - half, low, lead[gate] + half, lead_bottom)
+
+            # bottom plate up to its own tap, at the cap's outer corner
+            corner = left if toward > 0 else left + ct_box.width() - STACK
+            top = ct_box.top + dy
+            box("Metal5", corner, top - 1.0, corner + STACK, top + 1.5 + STACK)
+            stack("Metal1", "Metal5", corner + STACK / 2, top + 1.5 + STACK / 2)
+            tap_bottom = top + 1.5 + (STACK - TAP_UM) / 2
+            draw_tap(cell, corner + (STACK - TAP_UM) / 2, min(y(tap_bottom), y(tap_bottom + TAP_UM)))
+
+
+def _labels(cell):
+    """Port label positions of a drawn cell, in um, keyed by text."""
+    layout = cell.layout()
+    found = {}
+    for index in _port_text_layers(layout):
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (shape.text_pos.x * drawing.DBU, shape.text_pos.y * drawing.DBU)
+    return found
+
+
+def _port_text_layers(layout):
+    return [drawing.layer(layout, f"{metal}.text") for metal in kit.METALS]
+
+
+def _flat_copy(target, source, transform, names=None):
+    """Copies source's shapes, flattened, into target; labels are renamed by names or dropped.
+
+    The parts are copied flat, so that no part's own port label (GA, A1) names a net of the section.
+    """
+    layout = target.layout()
+    matrix = db.DCplxTrans(transform).to_itrans(layout.dbu)
+    port_layers = set(_port_text_layers(layout))
+    for index in layout.layer_indexes():
+        text_layer = index in port_layers
+        iterator = source.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            placed = matrix * iterator.trans()
+            if shape.is_text():
+                if text_layer and names and shape.text_string in names:
+                    text = shape.text.transformed(placed)
+                    text.string = names[shape.text_string]
+                    target.shapes(index).insert(text)
+                elif not text_layer:
+                    target.shapes(index).insert(shape.text.transformed(placed))
+            else:
+                target.shapes(index).insert(shape.polygon.transformed(placed) if not shape.is_box()
+                                            else shape.box.transformed(placed))
+            iterator.next()
