@@ -16,7 +16,7 @@ def straight(instance, x, la="A", lb="B", reverse=False):
 def test_straight_pair_matches_hand_value():
     # see test_inductance.py for the hand calculation, k = 0.4977
     result = coupling.table("straight", [straight("XL1", 0.0), straight("XL2", 10.0, "C", "D")])
-    assert result["generator"] == "roblen build (roblen.coupling)"
+    assert result["generator"] == coupling.GENERATOR
     assert [entry["from_net"] for entry in result["windings"]] == ["A", "C"]
     (pair,) = result["pairs"]
     assert (pair["a"], pair["b"]) == ("XL1", "XL2")

@@ -61,14 +61,17 @@ class LcSection(Primitive):
         object.__setattr__(self, "w_device", w_device)
         object.__setattr__(self, "l_device", units.length("l_device", self.l_device, minimum=kit.MIN_L_NMOS))
         object.__setattr__(self, "rt_ohm", units.quantity("rt_ohm", self.rt_ohm, "ohm"))
-        for field in ("winding_width", "winding_length", "winding_span", "winding_gap", "rt_width", "ct_side"):
-            object.__setattr__(self, field, units.length(field, getattr(self, field)))
+        minimums = {"winding_width": kit.MIN_W_TM2, "winding_length": None, "winding_span": kit.MIN_S_TM2,
+                    "winding_gap": kit.MIN_S_TM2, "rt_width": kit.MIN_W_RPPD, "ct_side": kit.MIN_W_MIM}
+        for field, minimum in minimums.items():
+            object.__setattr__(self, field, units.length(field, getattr(self, field), minimum=minimum))
 
-        # the parts check their own limits
-        self.pair_device
-        self.windings_cell
-        self.termination
-        self.trim
+        # the parts check the limits that depend on more than one field
+        for part in ("pair_device", "windings_cell", "termination", "trim"):
+            try:
+                getattr(self, part)
+            except (units.UnitError, CellError) as error:
+                raise CellError(f"{self.name}: its {part.replace('_', ' ')} cannot be drawn ({error})") from None
 
     # PARTS
     @property
