@@ -1,10 +1,16 @@
-PYTHON ?= python3
+VENV = build/venv
+PYTHON ?= $(VENV)/bin/python
 ROBLEN = $(PYTHON) -m roblen.cli
 EXTRACTED = ind_octagon ind_hairpin ind_pair ind_serpentine lcsection
 
-.PHONY: all build extract views test signoff coupling clean
+.PHONY: all setup build extract views test signoff coupling clean
 
 all: build extract
+
+# PYTHON ENVIRONMENT
+setup:
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
 
 # DRAWN VIEWS
 build:
@@ -25,7 +31,7 @@ extract: build
 	done
 
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 signoff: build extract
 	signoff run signoff/dlc6.toml

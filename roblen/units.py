@@ -89,8 +89,11 @@ def parse(field, value, unit):
 
 
 def snap(length_m):
-    """Rounds a length to the 5 nm manufacturing grid."""
-    return round(round(length_m / GRID_M) * GRID_M, 12)
+    """Rounds a length to the 5 nm manufacturing grid, half-way values away from zero."""
+    # round() alone goes to the even step and sees float noise, so half-way values went either way
+    steps = round(length_m / GRID_M, 6)
+    steps = math.copysign(math.floor(abs(steps) + 0.5), steps)
+    return round(steps * GRID_M, 12)
 
 
 def length(field, value, minimum=None, maximum=None):
@@ -114,7 +117,7 @@ def count(field, value, minimum=1, maximum=None):
     if isinstance(value, bool) or not isinstance(value, int):
         if isinstance(value, float) and value.is_integer():
             value = int(value)
-        elif isinstance(value, str) and value.strip().isdigit():
+        elif isinstance(value, str) and value.strip().isdecimal():
             value = int(value)
         else:
             raise UnitError(field, value, "a whole number is needed")

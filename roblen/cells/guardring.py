@@ -23,7 +23,8 @@ class GuardRing(Primitive):
     ring: float | str = "0.5u"
 
     def __post_init__(self):
-        if not self.name or not self.name.replace("_", "").isalnum():
+        if not isinstance(self.name, str) or not self.name.isascii() \
+                or not self.name.replace("_", "").isalnum():
             raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
         ring = units.length("ring", self.ring, minimum=MIN_RING_UM * 1e-6)
         width = units.length("width", self.width, minimum=kit.RULES["Act.b"] * 1e-6)

@@ -22,13 +22,15 @@ Every cell is a frozen dataclass whose fields take SI numbers or SPICE strings (
 
 ## Set-up on a fresh machine
 
-The main job builds every view from source, runs the tests and the whole sign-off:
+The main job installs what it needs, builds every view from source, runs the tests and the whole sign-off:
 
     bash .ci/run
 
-The tests alone, after the same installation:
+The tests alone, in a fresh Python environment under build/venv:
 
-    python3.11 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && PATH=$PWD/build/venv/bin:$PATH python -m pytest -q
+    make setup test
+
+Both need the machine's KLayout, Magic, ngspice and signoff on PATH and the kit under $PDK_ROOT. Every Python package comes from PyPI as named in pyproject.toml, and none needed a substitute.
 
 ## Tools
 
@@ -46,6 +48,7 @@ The tests alone, after the same installation:
 
 | target | what it does |
 |---|---|
+| setup | makes build/venv with Python 3.11 and installs roblen with its test dependencies |
 | build | draws every cell into build/gds, build/spice, build/lef, build/windings and build/couplings |
 | views | copies the built SPICE, LEF and coupling tables into the committed spice/, lef/ and couplings/ |
 | extract | writes build/pex/CELL.spice for every cell with windings |

@@ -1,0 +1,37 @@
+# First section
+
+LcSection is one differential pi-section of dlc6, drawn from first-guess sizes. Each side has a line winding Lm (INP to OUTP) and a drain winding Ls (DP to TP), both TopMetal2 hairpins with 300 um arms, a 60 um inner span and 8 um width, 4 um apart over a Metal1 shield. A DiffPair at each end of Lm carries the P and N halves of the compensation device (10 um each, four fingers, l = 0.13 um), with the gates on the line and the drains on D. Rt is a 150 Ohm rppd from T to VDDC, and a 7 um by 7 um cap_cmim sits at each end of Lm as the trim capacitor. The N side is the P side mirrored about the block's axis. These sizes are not the sizing study's, which comes with `roblen size`.
+
+## Sign-off of the cells
+
+`signoff run signoff/dlc6.toml` on commit 5f93279 ended in SIGNOFF OPEN. Every listed cell passed drc, pex and lef, and every cell with a device passed lvs. The guard ring and the shield have no device, so signoff's lvs refuses them, and their rows in signoff/pending start with 'tool:'. The spacing-cut fault was caught by drc.
+
+| cell | area (um2) | lvs | wiring (fF) |
+|---|---|---|---|
+| diffpair | 168 | 2 devices, 5 ports | from Magic |
+| rppd_term | 49.5 | 1 device, 3 ports | from Magic |
+| mim_array | 139 | 1 device, 2 ports | from Magic |
+| ind_octagon | 14 526 | 1 device, 3 ports | roblen extract |
+| ind_hairpin | 16 420 | 1 device, 3 ports | roblen extract |
+| ind_pair | 33 230 | 2 devices, 5 ports | roblen extract |
+| ind_serpentine | 10 090 | 1 device, 3 ports | roblen extract |
+| lcsection | 112 260 | 14 devices, 6 ports | 338.6 (roblen extract) |
+
+The kit's LVS deck measured every winding as the generator predicts (w, s and d), the serpentine included, once each shape's outer bar overhangs its arms by 1 um. With flush arms the deck measures d = 0, as the plan's probe saw.
+
+The lcsection netlist from `roblen extract` holds 30 kit devices (the dummies included), the four inserted inductor2 instances and 28 capacitors. Each line node carries about 32 to 41 fF of wiring capacitance to VSS besides its trim capacitor, and Lm and Ls of one side see 10.8 fF between them.
+
+## Coupling in the simulation
+
+The build's coupling table gives k = -0.148 between Lm and Ls of each side, for currents from INP to OUTP and from DP to TP. The pairs across sides stay below the table's 0.01 threshold. The coupling bench drives the P side as a two-port between 50 Ohm ports at a gate bias of 0.6 V, with VDDC at the corner's supply, and prints |S21| at 20 GHz with the table's k and with k = 0.
+
+`signoff sim signoff/dlc6.toml coupling` on commit 5f93279 (extracted netlist, logs in build/signoff/dlc6.sim.coupling/spec/coupling/CORNER/coupling_coupled.log and coupling_uncoupled.log):
+
+| corner | \|S21\| with k (dB) | \|S21\| with k = 0 (dB) | difference (dB) |
+|---|---|---|---|
+| tt | -0.21263 | -0.21121 | -0.00142 |
+| slow_hot | -0.31866 | -0.31762 | -0.00104 |
+| fast_cold | -0.15604 | -0.15441 | -0.00163 |
+| fast_hot | -0.21188 | -0.20924 | -0.00263 |
+
+The two figures differ at every corner, so the K lines reach the simulation. The same bench with every k reversed (`--scale -1`, from a scratch copy of the configuration, build/scratch/coupling_reversed.toml) gave -0.27454 dB at tt against the same -0.21121 dB, a difference of -0.063 dB. The drawn sense therefore costs almost nothing at 20 GHz with this first-guess bias, while the reversed sense loses 0.06 dB per section. Which sense and how much k and gm the line needs is the sizing study's question, not this report's.
