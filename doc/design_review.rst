@@ -1,10 +1,10 @@
 Design review
 =============
 
-The dlc6 plan was read before any design work by reviewers who had no part in it, and a probe of ``signoff`` on test cells with custom windings ran beside them. Each finding below has a failing case, the fix, and the test or run that covers it. Where the part is not built yet, the issue that will build it is named instead: the inductance model and sizer (issue 3), the benches (issue 4), and the whole block (a later issue). A second reading of the plan, later, gave two more cases (C1 and C2 at the end).
+The dlc6 architecture was read before any design work by reviewers who had no part in it, and a probe of ``signoff`` on test cells with custom windings ran beside them. Each finding below has a failing case, the fix, and the test or run that covers it. Where the part is not built yet, the issue that will build it is named instead: the inductance model and sizer (issue 3), the benches (issue 4), and the whole block (a later issue). A second reading of the architecture, later, gave two more cases (C1 and C2 at the end).
 
-Findings of the plan review
----------------------------
+Findings of the architecture review
+-----------------------------------
 
 .. list-table::
    :header-rows: 1

@@ -23,8 +23,8 @@ def region(cell, name):
     return db.Region(cell.shapes(drawing.layer(cell.layout(), name))).merged()
 
 
-def opening(ring):
-    return db.Box(0, 0, drawing.dbu(ring.width * 1e6), drawing.dbu(ring.height * 1e6))
+def opening(guard):
+    return db.Box(0, 0, drawing.dbu(guard.width * 1e6), drawing.dbu(guard.height * 1e6))
 
 
 def closed_ring_fault(shapes, inner):
@@ -40,10 +40,10 @@ def closed_ring_fault(shapes, inner):
     return None
 
 
-def ring_faults(cell, ring):
+def ring_faults(cell, guard):
     """Every way the drawn cell falls short of a closed, contacted p+ ring."""
     faults = []
-    inner = opening(ring)
+    inner = opening(guard)
     for name, overlap in (("Activ", 0), ("pSD", PSD_ENCLOSURE), ("Metal1", 0)):
         fault = closed_ring_fault(region(cell, name), inner.enlarged(-overlap, -overlap))
         if fault:
@@ -61,10 +61,10 @@ def ring_faults(cell, ring):
     return faults
 
 
-def without_right_side(cell, ring, names):
+def without_right_side(cell, guard, names):
     """Erases every shape of the named layers that lies on the ring's right side."""
-    width, height = opening(ring).right, opening(ring).top
-    outside = drawing.dbu(ring.ring * 1e6)
+    width, height = opening(guard).right, opening(guard).top
+    outside = drawing.dbu(guard.ring * 1e6)
     strip = db.Box(width - PSD_ENCLOSURE, 0, width + outside + PSD_ENCLOSURE, height)
     erased = 0
     for name in names:

@@ -179,3 +179,11 @@ def test_lef_pins(section):
 def test_names_the_part_that_cannot_be_drawn(fields, part):
     with pytest.raises(CellError, match=part):
         LcSection(**fields)
+
+
+@pytest.mark.parametrize("name", [5, "", "lc section", "lcsécti", None])
+def test_every_cell_refuses_a_name_it_cannot_write(name):
+    from roblen import catalog
+    for cell in catalog.cells():
+        with pytest.raises(CellError, match="name"):
+            type(cell)(name=name)

@@ -10,6 +10,13 @@ class CellError(ValueError):
     """A cell's fields do not describe a cell that can be drawn."""
 
 
+def check_name(name):
+    """Refuses a cell name that a GDS, SPICE or LEF file cannot carry."""
+    if not isinstance(name, str) or not name or not name.isascii() \
+            or not name.replace("_", "").isalnum():
+        raise CellError(f"name = {name!r}: a cell name is ASCII letters, digits and underscores")
+
+
 class Primitive:
     """Mixin for frozen dataclasses that draw one cell.
 

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import kit, pcell, units
 from .. import layout as drawing
-from .base import CellError, Primitive
+from .base import CellError, Primitive, check_name
 from .guardring import GuardRing
 
 # VERTICAL PLAN, um outward from the devices' edge
@@ -57,8 +57,7 @@ class DiffPair(Primitive):
     shared_source: bool = True
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name or not self.name.replace("_", "").isalnum():
-            raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
+        check_name(self.name)
         if not isinstance(self.shared_source, bool):
             raise CellError(f"shared_source = {self.shared_source!r}: True or False is needed")
         fingers = units.count("fingers", self.fingers, minimum=1)

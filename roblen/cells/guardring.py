@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import kit, units
 from .. import layout as drawing
-from .base import CellError, Primitive
+from .base import Primitive, check_name
 
 CONTACT = kit.RULES["Cnt.a"]
 CONTACT_SPACE = kit.RULES["Cnt.b1"]
@@ -23,9 +23,7 @@ class GuardRing(Primitive):
     ring: float | str = "0.5u"
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isascii() \
-                or not self.name.replace("_", "").isalnum():
-            raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
+        check_name(self.name)
         ring = units.length("ring", self.ring, minimum=MIN_RING_UM * 1e-6)
         width = units.length("width", self.width, minimum=kit.RULES["Act.b"] * 1e-6)
         height = units.length("height", self.height, minimum=kit.RULES["Act.b"] * 1e-6)

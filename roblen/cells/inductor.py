@@ -7,7 +7,7 @@ import klayout.db as db
 
 from .. import inductance, kit, units
 from .. import layout as drawing
-from .base import CellError, Primitive
+from .base import CellError, Primitive, check_name
 from .shield import TAP_CLEARANCE_UM, TAP_UM, Shield, draw_tap, strip_space_um
 
 SHAPES = ("octagon", "hairpin", "serpentine")
@@ -231,8 +231,7 @@ class CoupledInductor(Primitive):
     shield_pitch: float | str = "2u"
 
     def __post_init__(self):
-        if not self.name or not self.name.replace("_", "").isalnum():
-            raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
+        check_name(self.name)
         if self.shape not in SHAPES:
             raise CellError(f"shape = {self.shape!r}: one of {', '.join(SHAPES)}")
         for field in ("pair", "shield"):

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from .. import kit, pcell, units
 from .. import layout as drawing
-from .base import CellError, Primitive
+from .base import CellError, Primitive, check_name
 
 # MODEL TERMS (cmim_core card of the kit's capacitors_mod.lib, cap_typ)
 AREA_F_PER_UM2 = kit.CMIM_F_PER_M2 * 1e-12
@@ -30,8 +30,7 @@ class MimArray(Primitive):
     rows: int = 1
 
     def __post_init__(self):
-        if not self.name or not self.name.replace("_", "").isalnum():
-            raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
+        check_name(self.name)
         w = units.length("w", self.w, minimum=kit.MIN_W_MIM)
         l = units.length("l", self.l, minimum=kit.MIN_W_MIM)
         area = units.um(w) * units.um(l)

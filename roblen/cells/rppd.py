@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import kit, pcell, units
 from .. import layout as drawing
-from .base import CellError, Primitive
+from .base import CellError, Primitive, check_name
 from .guardring import GuardRing
 
 # MODEL TERMS (rppd subcircuit and res_rppd card of the kit's resistors_mod.lib, res_typ)
@@ -26,8 +26,7 @@ class RppdTerm(Primitive):
     l: float | str = "1u"
 
     def __post_init__(self):
-        if not self.name or not self.name.replace("_", "").isalnum():
-            raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
+        check_name(self.name)
         object.__setattr__(self, "w", units.length("w", self.w, minimum=kit.MIN_W_RPPD))
         object.__setattr__(self, "l", units.length("l", self.l, minimum=kit.MIN_L_RPPD))
 

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import kit, units
 from .. import layout as drawing
-from .base import CellError, Primitive
+from .base import CellError, Primitive, check_name
 from .diffpair import DiffPair
 from .inductor import CoupledInductor
 from .mim import MimArray
@@ -53,8 +53,7 @@ class LcSection(Primitive):
     ct_side: float | str = "7u"
 
     def __post_init__(self):
-        if not self.name or not self.name.replace("_", "").isalnum():
-            raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
+        check_name(self.name)
         if not isinstance(self.drain_reversed, bool):
             raise CellError(f"drain_reversed = {self.drain_reversed!r}: True or False")
         w_device = units.length("w_device", self.w_device, minimum=2 * kit.MIN_W_NMOS)

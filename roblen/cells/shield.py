@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import kit, units
 from .. import layout as drawing
-from .base import CellError, Primitive
+from .base import CellError, Primitive, check_name
 
 # TAP
 TAP_UM = 1.2
@@ -52,8 +52,7 @@ class Shield(Primitive):
     orientation: str = "horizontal"
 
     def __post_init__(self):
-        if not self.name or not self.name.replace("_", "").isalnum():
-            raise CellError(f"name = {self.name!r}: a cell name is letters, digits and underscores")
+        check_name(self.name)
         if self.orientation not in ORIENTATIONS:
             raise CellError(f"orientation = {self.orientation!r}: one of {', '.join(ORIENTATIONS)}")
         minimum = kit.MIN_W_M1

@@ -1,0 +1,30 @@
+import pytest
+
+from roblen import cli
+
+
+def test_no_arguments_prints_usage_and_fails(capsys):
+    assert cli.main([]) == 2
+    output = capsys.readouterr()
+    assert "usage: roblen" in output.out + output.err
+
+
+@pytest.mark.parametrize("flag", ["--help", "-h"])
+def test_help_lists_commands(flag, capsys):
+    assert cli.main([flag]) == 0
+    text = capsys.readouterr().out
+    assert "usage: roblen" in text
+    assert "build" in text and "extract" in text
+
+
+@pytest.mark.parametrize("command", ["frobnicate", "--verbose", "Build"])
+def test_unknown_command_is_refused(command, capsys):
+    assert cli.main([command]) == 2
+    error = capsys.readouterr().err
+    assert f"unknown command {command!r}" in error
+    assert "usage: roblen" in error
+
+
+def test_build_passes_its_arguments(tmp_path, capsys):
+    assert cli.main(["build", "--out", str(tmp_path / "out"), "--kit", "nokit"]) == 2
+    assert "roblen build: kit 'nokit'" in capsys.readouterr().err

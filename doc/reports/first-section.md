@@ -17,7 +17,7 @@ LcSection is one differential pi-section of dlc6, drawn from first-guess sizes. 
 | ind_serpentine | 10 090 | 1 device, 3 ports | roblen extract |
 | lcsection | 112 260 | 14 devices, 6 ports | 338.6 (roblen extract) |
 
-The kit's LVS deck measured every winding as the generator predicts (w, s and d), the serpentine included, once each shape's outer bar overhangs its arms by 1 um. With flush arms the deck measures d = 0, as the plan's probe saw.
+The kit's LVS deck measured every winding as the generator predicts (w, s and d), the serpentine included, once each shape's outer bar overhangs its arms by 1 um. With flush arms the deck measures d = 0, as the probe of the architecture note saw.
 
 The lcsection netlist from `roblen extract` holds 30 kit devices (the dummies included), the four inserted inductor2 instances and 28 capacitors. Each line node carries about 32 to 41 fF of wiring capacitance to VSS besides its trim capacitor, and Lm and Ls of one side see 10.8 fF between them.
 
