@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from roblen import extract, units
+from roblen import catalog, extract, units
 
 CASES = Path(__file__).parent / "cases" / "extract"
 WINDINGS = CASES / "hairpin_pair.windings.json"
@@ -141,10 +141,33 @@ def test_winding_capacitance_counted_once(pair_netlist, layouts, tmp_path):
         if " inductor2 " in line:
             names = [token.split("=")[0].lower() for token in line.split() if "=" in token]
             assert not any(name.startswith("c") for name in names), line
-    if MODEL.exists():
-        body = inductor2_model(MODEL.read_text())
-        assert body, f"{MODEL} has no .subckt inductor2"
-        assert not [line for line in body if line[0].upper() == "C"]
+    body = inductor2_model(MODEL.read_text())
+    assert body, f"{MODEL} has no .subckt inductor2"
+    assert not [line for line in body if line[0].upper() == "C"]
+
+
+@pytest.mark.parametrize("name", ["ind_pair", "lcsection"])
+def test_drawn_cells_count_winding_capacitance_once(name, tmp_path):
+    """Finding 3 again, on the catalogue's shielded pair and on the section as built."""
+    cell = next(cell for cell in catalog.cells() if cell.name == name)
+    cell.write_views(tmp_path)
+    gds = tmp_path / "gds" / f"{name}.gds"
+    records = tmp_path / f"{name}.windings.json"
+    records.write_text(json.dumps(cell.windings()))
+    text = extract.extract(gds, name, records, tmp_path / "spice" / f"{name}.spice", tmp_path / "cut.spice",
+                           tmp_path / "cut")
+    cut = extract.read_netlist(text, name)
+
+    windings = extract.load_windings(records)
+    work = tmp_path / "uncut"
+    work.mkdir()
+    uncut = extract.run_magic(extract.prepare(gds, name, windings, work / "uncut.gds", cut=False), name, work)
+    for winding in windings:
+        whole_net = winding.la_net if winding.la_net in uncut.nets else winding.lb_net
+        halves = cut.total({winding.la_net, winding.lb_net})
+        whole = uncut.total({whole_net})
+        assert whole > 20e-15, winding.instance
+        assert halves == pytest.approx(whole, rel=0.02), winding.instance
 
 
 def inductor2_model(text):
