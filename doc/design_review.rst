@@ -84,9 +84,9 @@ Cases of the second reading
      - covered by
    * - C1
      - Only a section's own line and drain windings were to be coupled in the benches, while Ls(i) is as close to Lm(i+1), and facing P and N windings couple too.
-     - The coupling table holds every pair of windings in a cell whose \|k\| exceeds 0.01, across sections and sides, each with its sign from the drawn paths. The benches write a K line for each.
-     - tests/test_coupling.py (a pair just over and just under the threshold), and the LcSection table, which holds the cross-side pairs.
+     - The case holds. With two LcSections abutted at the cell's 164.6 um width, the drawn paths give k = -0.144 between Ls(1) and Lm(2), against -0.148 between Lm(1) and Ls(1), and -0.017 between Lm(1) and Lm(2). The coupling table therefore holds every pair of windings in a cell whose \|k\| exceeds 0.01, across sections and sides, each with its sign from the drawn paths, and the benches write a K line for each. Facing P and N windings of one section stay below 0.01.
+     - tests/test_coupling.py (a pair just over and just under the threshold) and tests/test_section.py (all six pairs of a section computed, and the pair across two abutted sections kept). The block's 24 windings use the same code once the block is drawn.
    * - C2
      - ngspice takes the polarity of K from each inductor's first node, and extraction may list a winding as t(1) d(1).
-     - The table stores each winding's from and to nets. The bench matches an instance by its nets and reverses k once for each winding listed the other way round.
+     - The case holds for any extraction that writes a winding's nets in the other order. The table stores each winding's from and to nets. The bench matches an instance by its nets and reverses k once for each winding listed the other way round.
      - tests/test_couplings.py: an instance with LA and LB swapped simulates the same \|S21\| as the original.

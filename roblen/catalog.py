@@ -12,6 +12,7 @@ from .cells.shield import Shield
 def cells():
     return [
         DiffPair(name="diffpair", w="10u", l="0.13u", fingers=4),
+        DiffPair(name="diffpair_split", w="10u", l="0.13u", fingers=4, shared_source=False),
         GuardRing(name="guardring", width="20u", height="8u"),
         Shield(name="shield", width="80u", height="60u"),
         CoupledInductor(name="ind_octagon", shape="octagon", width="8u", diameter="100u"),

@@ -187,3 +187,16 @@ def test_every_cell_refuses_a_name_it_cannot_write(name):
     for cell in catalog.cells():
         with pytest.raises(CellError, match="name"):
             type(cell)(name=name)
+
+
+def test_abutted_sections_couple_across_the_boundary(section, drawn):
+    # second reading, case 1: Ls(i) lies as close to Lm(i+1) as to Lm(i)
+    layout, cell = drawn
+    pitch = cell.dbbox().width()
+    first = section.windings()
+    second = [dict(record, instance=record["instance"] + "_2",
+                   path=[[x + pitch, y] for x, y in record["path"]]) for record in first]
+    pairs = {(pair["a"], pair["b"]): pair["k"] for pair in coupling.table("two", first + second)["pairs"]}
+    own, next_line = pairs[("XPL1", "XPL2")], pairs[("XPL2", "XPL1_2")]
+    assert abs(next_line) > 0.5 * abs(own)
+    assert ("XNL2", "XNL1_2") in pairs

@@ -8,7 +8,8 @@ This release holds the primitives and one differential section, LcSection, taken
 
 | cell | what it is | ports |
 |---|---|---|
-| diffpair | two interdigitated sg13_lv_nmos with dummies in a guard ring | DA GA DB GB VSS |
+| diffpair | two interdigitated sg13_lv_nmos with dummies in a guard ring, sources on VSS | DA GA DB GB VSS |
+| diffpair_split | the same with a source of its own for each device | DA GA SA DB GB SB VSS |
 | guardring | closed p+ substrate ring on Activ and Metal1 | VSS |
 | ind_octagon, ind_hairpin | one-turn TopMetal2 winding in its own IND region | LA LB VSS |
 | ind_pair | two edge-coupled hairpins with a Metal1 shield | A1 B1 A2 B2 VSS |
