@@ -1,6 +1,6 @@
 # roblen
 
-roblen is a Python library of typed layout primitives for the IHP SG13G2 1.2 V NMOS devices, and the blocks that we build from them. The first block is dlc6, a differential NMOS-only distributed loss-compensation line with six sections for the front end of an ADC-based wireline receiver. Each section is a pi of a TopMetal2 line winding between two shunt capacitances, which are mostly the gates of common-source sg13_lv_nmos devices. The drains feed a second winding that is magnetically coupled to the line winding, so at high frequency the drain current is coupled back into the line and makes up for its loss. The design is in doc/ and in the team's architecture note. Its review table is doc/design_review.rst.
+roblen is a Python library of typed layout primitives for the IHP SG13G2 1.2 V NMOS devices, and the blocks that we build from them. The first block is dlc6, a differential NMOS-only distributed loss-compensation line with six sections for the front end of an ADC-based wireline receiver. Each section is a pi of a TopMetal2 line winding between two shunt capacitances, which are mostly the gates of common-source sg13_lv_nmos devices. The drains feed a second winding that is magnetically coupled to the line winding, so at high frequency the drain current is coupled back into the line and makes up for its loss. The review of the design, with every finding and the test or run that covers it, is doc/design_review.rst. The first section's sign-off and coupling runs are in doc/reports/first-section.md.
 
 This release holds the primitives and one differential section, LcSection, taken through layout, our own extraction and `signoff`. The block itself is not built yet, so every row of its specification stands open in signoff/pending.
 
@@ -20,6 +20,12 @@ This release holds the primitives and one differential section, LcSection, taken
 | lcsection | one differential pi-section of dlc6 | INP INN OUTP OUTN VDDC VSS |
 
 Every cell is a frozen dataclass whose fields take SI numbers or SPICE strings ("2u", "265p", "1.5k"). A field checks its unit and the kit's minimum and snaps lengths to the 5 nm grid. Each cell writes its own `spice()`, `gds()` and `lef()`, and the schematic is written from the dataclass, apart from the layout.
+
+## Windings and extraction
+
+A winding is a one-turn TopMetal2 loop in its own IND region, drawn to the custom-inductor rule of the Layout Rules (section 6.12), so that the kit's LVS deck extracts it as an inductor2 and measures its w, s and d. The outer bar overhangs the arms by 1 um, because the deck measures d = 0 on a loop whose leads sit flush with its sides. The schematic line carries the inductance and resistance as lval and rval, not l and r, because signoff compares an instance's l as a device length. models/inductor.spice holds the series L and a resistance that follows the corner's rsh_tm2 and 3800 ppm/K, and no capacitance.
+
+signoff cannot extract a cell with windings, so `roblen extract` writes its netlist. Magic extracts a copy of the layout in which every winding is cut at its middle, so each half's capacitance lands on its own end node, and the inductor2 instance is inserted between the two ends. The coupling between windings is not in any netlist that signoff compares. `roblen build` writes a coupling table per cell (couplings/), with every pair whose |k| exceeds 0.01, and the benches add K lines at the top of the deck, matched to the windings by their nets.
 
 ## Set-up on a fresh machine
 
