@@ -36,9 +36,10 @@ test:
 signoff: build extract
 	signoff run signoff/dlc6.toml
 
-# coupling reaches the simulation (doc/reports/first-section.md)
+# coupling reaches the simulation, with the table's k and with every k reversed
 coupling: build extract
-	signoff sim signoff/dlc6.toml coupling --corner tt
+	signoff sim signoff/dlc6.toml coupling
+	signoff sim signoff/dlc6.toml coupling_reversed
 
 clean:
 	rm -rf build

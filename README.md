@@ -61,4 +61,4 @@ Both need the machine's KLayout, Magic, ngspice and signoff on PATH and the kit 
 | extract | writes build/pex/CELL.spice for every cell with windings |
 | test | runs pytest |
 | signoff | runs the whole sign-off |
-| coupling | runs the coupling bench on lcsection at tt |
+| coupling | runs the coupling bench on lcsection at every corner, with the table's k and with every k reversed |

@@ -4,18 +4,21 @@ LcSection is one differential pi-section of dlc6, drawn from first-guess sizes. 
 
 ## Sign-off of the cells
 
-`signoff run signoff/dlc6.toml` on commit 5f93279 ended in SIGNOFF OPEN. Every listed cell passed drc, pex and lef, and every cell with a device passed lvs. The guard ring and the shield have no device, so signoff's lvs refuses them, and their rows in signoff/pending start with 'tool:'. The spacing-cut fault was caught by drc.
+`signoff run signoff/dlc6.toml` on commit ef06e72 ended in SIGNOFF OPEN. Every listed cell passed drc, pex and lef, and every cell with a device passed lvs. The guard ring and the shield have no device, so signoff's lvs refuses them, and their rows in signoff/pending start with 'tool:'. The spacing-cut fault was caught by drc. The figures below are that run's.
 
-| cell | area (um2) | lvs | wiring (fF) |
-|---|---|---|---|
-| diffpair | 168 | 2 devices, 5 ports | from Magic |
-| rppd_term | 49.5 | 1 device, 3 ports | from Magic |
-| mim_array | 139 | 1 device, 2 ports | from Magic |
-| ind_octagon | 14 526 | 1 device, 3 ports | roblen extract |
-| ind_hairpin | 16 420 | 1 device, 3 ports | roblen extract |
-| ind_pair | 33 230 | 2 devices, 5 ports | roblen extract |
-| ind_serpentine | 10 090 | 1 device, 3 ports | roblen extract |
-| lcsection | 112 260 | 14 devices, 6 ports | 338.6 (roblen extract) |
+| cell | area (um2) | lvs | wiring (fF) | netlist |
+|---|---|---|---|---|
+| diffpair | 168.3 | 2 devices, 5 ports | 12.8 | Magic, by signoff |
+| diffpair_split | 205.0 | 2 devices, 7 ports | 17.2 | Magic, by signoff |
+| rppd_term | 49.5 | 1 device, 3 ports | 3.5 | Magic, by signoff |
+| mim_array | 139.2 | 1 device, 2 ports | 5.2 | Magic, by signoff |
+| ind_octagon | 14 526 | 1 device, 3 ports | 31.9 | roblen extract |
+| ind_hairpin | 16 421 | 1 device, 3 ports | 41.8 | roblen extract |
+| ind_pair | 33 231 | 2 devices, 5 ports | 84.4 | roblen extract |
+| ind_serpentine | 10 091 | 1 device, 3 ports | 41.5 | roblen extract |
+| lcsection | 112 257 | 14 devices, 6 ports | 338.6 | roblen extract |
+| guardring | 190.8 | refused, no device | 0 | Magic, by signoff |
+| shield | 4 990 | refused, no device | 0 | Magic, by signoff |
 
 The kit's LVS deck measured every winding as the generator predicts (w, s and d), the serpentine included, once each shape's outer bar overhangs its arms by 1 um. With flush arms the deck measures d = 0, as the probe of the architecture note saw.
 
@@ -25,7 +28,7 @@ The lcsection netlist from `roblen extract` holds 30 kit devices (the dummies in
 
 The build's coupling table gives k = -0.148 between Lm and Ls of each side, for currents from INP to OUTP and from DP to TP. The pairs across sides stay below the table's 0.01 threshold. The coupling bench drives the P side as a two-port between 50 Ohm ports at a gate bias of 0.6 V, with VDDC at the corner's supply, and prints |S21| at 20 GHz with the table's k and with k = 0.
 
-`signoff sim signoff/dlc6.toml coupling` on commit 5f93279 (extracted netlist, logs in build/signoff/dlc6.sim.coupling/spec/coupling/CORNER/coupling_coupled.log and coupling_uncoupled.log):
+`signoff sim signoff/dlc6.toml coupling` on commit ef06e72 (extracted netlist, logs in build/signoff/dlc6.sim.coupling/spec/coupling/CORNER/coupling_coupled.log and coupling_uncoupled.log):
 
 | corner | \|S21\| with k (dB) | \|S21\| with k = 0 (dB) | difference (dB) |
 |---|---|---|---|
