@@ -37,4 +37,13 @@ The build's coupling table gives k = -0.148 between Lm and Ls of each side, for 
 | fast_cold | -0.15604 | -0.15441 | -0.00163 |
 | fast_hot | -0.21188 | -0.20924 | -0.00263 |
 
-The two figures differ at every corner, so the K lines reach the simulation. The same bench with every k reversed (`--scale -1`, from a scratch copy of the configuration, build/scratch/coupling_reversed.toml) gave -0.27454 dB at tt against the same -0.21121 dB, a difference of -0.063 dB. The drawn sense therefore costs almost nothing at 20 GHz with this first-guess bias, while the reversed sense loses 0.06 dB per section. Which sense and how much k and gm the line needs is the sizing study's question, not this report's.
+The two figures differ at every corner, so the K lines reach the simulation. The bench coupling_reversed is the same run with every k reversed (`--scale -1`). `signoff sim signoff/dlc6.toml coupling_reversed` on commit 1726ead (logs in build/signoff/dlc6.sim.coupling_reversed/spec/coupling_reversed/CORNER/) gave:
+
+| corner | \|S21\| with -k (dB) | \|S21\| with k = 0 (dB) | difference (dB) |
+|---|---|---|---|
+| tt | -0.27454 | -0.21121 | -0.06333 |
+| slow_hot | -0.37961 | -0.31762 | -0.06198 |
+| fast_cold | -0.21912 | -0.15441 | -0.06471 |
+| fast_hot | -0.27351 | -0.20924 | -0.06426 |
+
+The drawn sense therefore costs almost nothing at 20 GHz with this first-guess bias, while the reversed sense loses about 0.06 dB per section. Which sense and how much k and gm the line needs is the sizing study's question, not this report's.
