@@ -43,7 +43,7 @@ def finite(text, name):
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"{name} = {text!r} is not a number") from None
+        raise BenchError(f"cannot parse {name} = {text!r} as a number") from None
     if not math.isfinite(value):
         raise BenchError(f"{name} = {text!r} is not a finite number")
     return value
@@ -99,14 +99,7 @@ def figure(output, name, log_path):
     lines = [line for line in output.splitlines() if re.match(rf"\s*{name}\s*=", line)]
     if not lines:
         raise BenchError(f"vector {name} is missing from {log_path}")
-    text = lines[-1].split("=", 1)[1].strip()
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"cannot parse {lines[-1].strip()!r} in {log_path}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {text} in {log_path} is not a finite number")
-    return value
+    return finite(lines[-1].split("=", 1)[1].strip(), f"{name} in {log_path}")
 
 
 def main(argv=None):

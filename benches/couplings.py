@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from roblen import spice
+
 WINDING_MODEL = "inductor2"
 INNER_INDUCTOR = "l1"
 
@@ -50,19 +52,10 @@ def read_netlist(path):
 # NETLIST
 
 def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.split(r";| \$ ", line, maxsplit=1)[0].strip()
-        if line.startswith("+"):
-            if not lines:
-                raise CouplingError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        elif line:
-            lines.append(line)
-    return lines
+    try:
+        return spice.logical_lines(text)
+    except ValueError as error:
+        raise CouplingError(str(error)) from None
 
 
 def _tokens(line):

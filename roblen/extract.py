@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, units
+from . import kit, spice, units
 
 SCRIPT = Path(__file__).parent / "magic" / "extract.tcl"
 MAGIC_TIMEOUT_S = 600
@@ -151,17 +151,10 @@ def schematic_ports(path, cell):
 
 
 def _spice_lines(text):
-    """Logical lines, with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
+    try:
+        return spice.logical_lines(text)
+    except ValueError as error:
+        raise ExtractError(str(error)) from None
 
 
 # CUT COPY
