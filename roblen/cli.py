@@ -14,9 +14,15 @@ def _extract(arguments):
     return extract.main(arguments)
 
 
+def _show(arguments):
+    from . import show
+    return show.main(arguments)
+
+
 COMMANDS = {
     "build": (_build, "draw every cell and write its GDS, SPICE, LEF, windings and coupling table"),
     "extract": (_extract, "write the extracted netlist of a cell with windings"),
+    "show": (_show, "draw a built cell to a PNG with the kit's layer colours"),
 }
 
 

@@ -15,6 +15,7 @@ def test_help_lists_commands(flag, capsys):
     text = capsys.readouterr().out
     assert "usage: roblen" in text
     assert "build" in text and "extract" in text
+    assert "{build,extract,show}" in text and "show:" in text
 
 
 @pytest.mark.parametrize("command", ["frobnicate", "--verbose", "Build"])
@@ -28,3 +29,8 @@ def test_unknown_command_is_refused(command, capsys):
 def test_build_passes_its_arguments(tmp_path, capsys):
     assert cli.main(["build", "--out", str(tmp_path / "out"), "--kit", "nokit"]) == 2
     assert "roblen build: kit 'nokit'" in capsys.readouterr().err
+
+
+def test_show_passes_its_arguments(tmp_path, capsys):
+    assert cli.main(["show", "guardring", "-o", str(tmp_path / "out.png"), "--width", "63"]) == 2
+    assert capsys.readouterr().err == "roblen show: argument --width: 63 pixels is outside 64 to 8000\n"
