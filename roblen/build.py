@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import shutil
 import sys
 import tempfile
@@ -11,6 +12,22 @@ from pathlib import Path
 from . import kit
 
 VIEWS = ("gds", "spice", "lef", "windings", "couplings")
+
+
+class BuildError(RuntimeError):
+    """A build that stops; the message is the one line that roblen build prints."""
+
+
+class RestoreError(BuildError):
+    """A swap that failed and could not put every earlier view back, so the scratch folder is kept."""
+
+
+def reason(error):
+    return getattr(error, "strerror", None) or str(error)
+
+
+def one_line(text):
+    return " ".join(str(text).split())
 
 
 def write_cell(cell, folder):
@@ -25,12 +42,103 @@ def write_cell(cell, folder):
         coupling.write(folder / "couplings" / f"{cell.name}.json", cell.name, windings)
 
 
+# OUT FOLDER
+def missing_folders(out):
+    """Returns the folders that making out would create, innermost first, or refuses an out that cannot be a folder."""
+    if out.exists() and not out.is_dir():
+        raise BuildError(f"--out {out} is a file, not a folder")
+    missing = []
+    folder = out
+    while not folder.exists() and folder != folder.parent:
+        missing.append(folder)
+        folder = folder.parent
+    if folder.exists() and not folder.is_dir():
+        raise BuildError(f"--out {out} lies under the file {folder}")
+    for view in VIEWS:
+        if (out / view).exists() and not (out / view).is_dir():
+            raise BuildError(f"{out / view} is a file, not a folder")
+    return missing
+
+
+def remove_created(missing):
+    # rmdir only, so a folder that something else has written into since is left alone
+    for folder in missing:
+        try:
+            folder.rmdir()
+        except OSError:
+            return
+
+
+def open_scratch(out, missing):
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        return Path(tempfile.mkdtemp(prefix=".build-", dir=out))
+    except OSError as error:
+        remove_created(missing)
+        raise BuildError(f"cannot write to --out {out}: {reason(error)}") from error
+
+
+# SWAP
+def stage(out, fresh, staged):
+    """Makes a complete copy of every view the build wrote, with the earlier files of cells not rebuilt."""
+    views = []
+    for view in VIEWS:
+        new = fresh / view
+        if not new.is_dir():
+            continue
+        try:
+            if (out / view).is_dir():
+                shutil.copytree(out / view, staged / view, symlinks=True)
+            else:
+                (staged / view).mkdir(parents=True)
+            for path in sorted(new.iterdir()):
+                os.replace(path, staged / view / path.name)
+        except OSError as error:
+            raise BuildError(f"cannot copy {out / view} for the swap: {reason(error)}") from error
+        views.append(view)
+    return views
+
+
+def swap(out, staged, earlier, views):
+    """Puts the staged view folders in place, or puts every earlier one back and raises."""
+    try:
+        earlier.mkdir()
+    except OSError as error:
+        raise BuildError(f"cannot write to --out {out}: {reason(error)}") from error
+
+    undo = []
+    for view in views:
+        target = out / view
+        try:
+            if target.exists() or target.is_symlink():
+                os.replace(target, earlier / view)
+                undo.append((earlier / view, target))
+            os.replace(staged / view, target)
+            undo.append((target, staged / view))
+        except OSError as error:
+            failed = []
+            for source, destination in reversed(undo):
+                try:
+                    os.replace(source, destination)
+                except OSError:
+                    failed.append(str(destination))
+            if failed:
+                raise RestoreError(f"cannot replace {target} ({reason(error)}) nor restore {', '.join(failed)}, "
+                                   f"the earlier views are kept in {earlier}") from error
+            raise BuildError(f"cannot replace {target} ({reason(error)}), earlier views restored") from error
+
+
+# COMMAND
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="roblen build")
     parser.add_argument("--out", default="build", help="folder that receives gds/, spice/, lef/, windings/ and couplings/")
     parser.add_argument("--kit", default=kit.NAME)
     parser.add_argument("--only", nargs="*", help="cell names to build (default: all)")
     arguments = parser.parse_args(argv)
+
+    if arguments.only == []:
+        print("roblen build: --only needs at least one cell name", file=sys.stderr)
+        return 2
 
     try:
         kit.check(arguments.kit)
@@ -41,34 +149,47 @@ def main(argv=None):
     from .catalog import cells
     chosen = cells()
     if arguments.only:
-        unknown = set(arguments.only) - {cell.name for cell in chosen}
+        names = [cell.name for cell in chosen]
+        unknown = sorted(set(arguments.only) - set(names))
         if unknown:
-            print(f"roblen build: no cell named {', '.join(sorted(unknown))}", file=sys.stderr)
+            print(f"roblen build: no cell named {', '.join(unknown)} (cells: {', '.join(names)})", file=sys.stderr)
             return 2
         chosen = [cell for cell in chosen if cell.name in arguments.only]
 
     out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
+    try:
+        missing = missing_folders(out)
+        scratch = open_scratch(out, missing)
+    except BuildError as error:
+        print(f"roblen build: {one_line(error)}", file=sys.stderr)
+        return 1
 
-    # Views go to a scratch folder first, so a failed build leaves the previous views in place.
-    with tempfile.TemporaryDirectory(prefix=".views-", dir=out) as scratch:
-        scratch = Path(scratch)
-        for cell in chosen:
+    # Views are drawn and staged in a scratch folder inside out, so that the swap at the end is a few renames
+    # on one file system and a failed build leaves every earlier view in place.
+    done = keep_scratch = False
+    try:
+        fresh = scratch / "fresh"
+        for index, cell in enumerate(chosen, 1):
+            print(f"{cell.name} {index}/{len(chosen)}", flush=True)
             start = time.monotonic()
             try:
-                write_cell(cell, scratch)
+                write_cell(cell, fresh)
             except Exception as error:
-                print(f"roblen build: {cell.name}: {error}", file=sys.stderr)
-                return 1
-            print(f"built {cell.name} in {time.monotonic() - start:.1f} s")
-        for view in VIEWS:
-            source = scratch / view
-            if not source.is_dir():
-                continue
-            target = out / view
-            target.mkdir(parents=True, exist_ok=True)
-            for path in source.iterdir():
-                shutil.move(str(path), target / path.name)
+                raise BuildError(f"{cell.name}: {error}") from error
+            print(f"built {cell.name} in {time.monotonic() - start:.1f} s", flush=True)
+
+        views = stage(out, fresh, scratch / "staged")
+        swap(out, scratch / "staged", scratch / "earlier", views)
+        done = True
+    except BuildError as error:
+        keep_scratch = isinstance(error, RestoreError)
+        print(f"roblen build: {one_line(error)}", file=sys.stderr)
+        return 1
+    finally:
+        if not keep_scratch:
+            shutil.rmtree(scratch, ignore_errors=True)
+            if not done:
+                remove_created(missing)
     return 0
 
 
