@@ -115,6 +115,20 @@ MIN_L_RPPD = 0.5e-6
 MIN_W_MIM = RULES["MIM.a"] * 1e-6
 MIN_W_M1 = RULES["M1.a"] * 1e-6
 
+# Maximum sizes, from the kit's PCell parameters (nmos_maxW, nmos_maxL, nmos_maxNG, rppd_maxW, rppd_maxL,
+# cmim_maxLW); the nmos width limit is taken per finger
+MAX_W_NMOS = 10e-6
+MAX_L_NMOS = 10e-6
+MAX_NG_NMOS = 100
+MAX_W_RPPD = 1e-3
+MAX_L_RPPD = 1e-3
+MAX_W_MIM = 1e-3
+
+# Largest extent of a drawn winding, ring, shield or array, ours and not the kit's
+MAX_EXTENT = 1e-3
+MAX_RING = 10e-6
+MAX_UNITS = 100
+
 # Sheet values at tt and 27 C, from the Process Specification
 RSH_TM2 = 0.011
 RSH_TM1 = 0.018

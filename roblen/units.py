@@ -41,10 +41,15 @@ _NUMBER = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*([A-Za-
 class UnitError(ValueError):
     """A field's value is garbled, in the wrong unit or outside the kit's limits."""
 
-    def __init__(self, field, value, reason):
+    def __init__(self, field, value, reason, unit=None, limit=None):
         self.field = field
+        self.fields = (field,)
         self.value = value
-        super().__init__(f"{field} = {value!r}: {reason}")
+        self.reason = reason
+        self.unit = unit
+        self.limit = limit  # "minimum" or "maximum" where the value is out of range
+        tail = hint(value, unit, limit == "maximum") if limit else ""
+        super().__init__(f"{field} = {value!r}: {reason}{tail}")
 
 
 def _split_tail(tail):
@@ -97,8 +102,13 @@ def snap(length_m):
 
 
 def length(field, value, minimum=None, maximum=None):
-    """A length in metres on the 5 nm grid, at least minimum."""
-    metres = snap(parse(field, value, "m"))
+    """A length in metres on the 5 nm grid, greater than zero and at least minimum."""
+    number = parse(field, value, "m")
+    metres = snap(number)
+    if number <= 0:
+        raise UnitError(field, value, "must be greater than zero")
+    if metres <= 0:
+        raise UnitError(field, value, f"rounds to zero on the {format_si(GRID_M)}m grid")
     _bounds(field, value, metres, minimum, maximum, "m")
     return metres
 
@@ -129,9 +139,21 @@ def count(field, value, minimum=1, maximum=None):
 
 def _bounds(field, value, number, minimum, maximum, unit):
     if minimum is not None and number < minimum * (1 - 1e-9):
-        raise UnitError(field, value, f"below the kit's minimum of {format_si(minimum)}{unit}")
+        raise UnitError(field, value, f"below the kit's minimum of {format_si(minimum)}{unit}", unit, "minimum")
     if maximum is not None and number > maximum * (1 + 1e-9):
-        raise UnitError(field, value, f"above the maximum of {format_si(maximum)}{unit}")
+        raise UnitError(field, value, f"above the maximum of {format_si(maximum)}{unit}", unit, "maximum")
+
+
+def hint(value, unit, above):
+    """What a value out of range most likely meant, for the end of a refusal."""
+    if above and unit == "m" and isinstance(value, (int, float)) and not isinstance(value, bool):
+        return f"; a plain number is in metres, so write '{value:g}u' for micrometres"
+    if isinstance(value, str):
+        match = _NUMBER.match(value)
+        if match and any(suffix == "m" for suffix, _ in _split_tail(match.group(2))) \
+                and not match.group(2).lower().startswith("meg"):
+            return "; in SPICE M and m are milli, and MEG is mega"
+    return ""
 
 
 def format_si(number):

@@ -81,7 +81,7 @@ def test_for_resistance_round_trip(ohms, target, width):
 
 
 def test_for_resistance_below_the_shortest_is_refused():
-    with pytest.raises(CellError, match="ohms = 150"):
+    with pytest.raises(UnitError, match="ohms = 150"):
         RppdTerm.for_resistance("rt", 150, "1u")
 
 

@@ -181,6 +181,36 @@ def test_names_the_part_that_cannot_be_drawn(fields, part):
         LcSection(**fields)
 
 
+@pytest.mark.parametrize("fields, words", [
+    ({"winding_length": "-300u"}, ["winding_length = '-300u'", "greater than zero"]),
+    ({"winding_length": "18.995u"}, ["winding_length = '18.995u'", "minimum of 19um"]),
+    ({"winding_length": "995.005u"}, ["winding_length = '995.005u'", "maximum extent"]),
+    ({"winding_span": "900u"}, ["winding_span = '900u'", "maximum extent"]),
+    ({"fingers": 3}, ["fingers = 3", "w_device = '20u'", "not a multiple of 5nm"]),
+    ({"fingers": 101}, ["fingers = 101"]),
+    ({"w_device": 10}, ["w_device = 10", "write '10u'"]),
+    ({"w_device": "80.02u"}, ["w_device = '80.02u'", "above the kit's maximum of 10um"]),
+    ({"l_device": "10.005u"}, ["l_device = '10.005u'"]),
+    ({"rt_ohm": "1M"}, ["rt_ohm = '1M'", "MEG is mega"]),
+    ({"rt_width": "0.495u"}, ["rt_width = '0.495u'"]),
+    ({"ct_side": "75.005u"}, ["ct_side = '75.005u'", "MIM.g"]),
+])
+def test_refusal_names_the_section_field_as_given(fields, words):
+    with pytest.raises((units.UnitError, CellError)) as error:
+        LcSection(**fields)
+    message = str(error.value)
+    for word in words:
+        assert word in message, message
+    # the parts' own field names never reach the user
+    assert not re.search(r"(^|[ (,])(w|l|length|width|span|ohms) = ", message), message
+
+
+def test_refusal_points_at_the_fields_to_blame():
+    with pytest.raises(CellError) as error:
+        LcSection(fingers=3)
+    assert error.value.fields == ("w_device", "fingers")
+
+
 @pytest.mark.parametrize("name", [5, "", "lc section", "lcsécti", None])
 def test_every_cell_refuses_a_name_it_cannot_write(name):
     from roblen import catalog

@@ -67,10 +67,14 @@ def test_length_snaps_to_grid(text, expected):
 # Half-way values go to the next grid step away from zero, whatever float noise the quotient carries.
 @pytest.mark.parametrize("text, expected", [
     ("2.0025u", 2.005e-6), ("2.0075u", 2.010e-6), ("2.0125u", 2.015e-6),
-    ("0.1275u", 0.130e-6), ("0.1325u", 0.135e-6), ("-2.0025u", -2.005e-6),
+    ("0.1275u", 0.130e-6), ("0.1325u", 0.135e-6),
 ])
 def test_half_way_rounds_away_from_zero(text, expected):
     assert units.length("l", text) == pytest.approx(expected, abs=1e-15)
+
+
+def test_negative_half_way_rounds_away_from_zero():
+    assert units.snap(-2.0025e-6) == pytest.approx(-2.005e-6, abs=1e-15)
 
 
 def test_snapped_lengths_are_on_grid():
@@ -163,3 +167,63 @@ def test_format_si_round_trip(number):
                                           (2e-3, "2m"), (0.5, "500m")])
 def test_format_si_text(number, text):
     assert units.format_si(number) == text
+
+
+# SIGN AND GRID
+@pytest.mark.parametrize("value", [0, "0u", "-300u", -1e-6])
+def test_length_refuses_zero_and_negative(value):
+    with pytest.raises(UnitError, match="must be greater than zero"):
+        units.length("l", value)
+
+
+def test_length_that_rounds_to_zero_is_refused():
+    assert units.length("l", "2.5n") == pytest.approx(5e-9)
+    with pytest.raises(UnitError, match="^l = '2.4n': rounds to zero on the 5nm grid"):
+        units.length("l", "2.4n")
+
+
+# TOLERANCE EDGES
+def test_bounds_hold_their_tolerance_edge():
+    # a value that sits exactly on the tolerance is inside it, at both ends
+    assert units.quantity("c", 2e-12 * (1 + 1e-9), "F", maximum=2e-12) == 2e-12 * (1 + 1e-9)
+    assert units.quantity("c", 1e-12 * (1 - 1e-9), "F", minimum=1e-12) == 1e-12 * (1 - 1e-9)
+    with pytest.raises(UnitError, match="above"):
+        units.quantity("c", 2e-12 * (1 + 3e-9), "F", maximum=2e-12)
+    with pytest.raises(UnitError, match="below"):
+        units.quantity("c", 1e-12 * (1 - 3e-9), "F", minimum=1e-12)
+
+
+# HINTS
+def test_plain_number_past_a_length_maximum_shows_the_suffix():
+    with pytest.raises(UnitError) as error:
+        units.length("w", 10, maximum=10e-6)
+    assert str(error.value) == ("w = 10: above the maximum of 10um; a plain number is in metres, "
+                                "so write '10u' for micrometres")
+    assert error.value.reason == "above the maximum of 10um" and error.value.limit == "maximum"
+
+
+def test_plain_number_below_a_minimum_gets_no_suffix_hint():
+    with pytest.raises(UnitError) as error:
+        units.length("l", 1e-7, minimum=0.13e-6)
+    assert "plain number" not in str(error.value) and error.value.limit == "minimum"
+
+
+@pytest.mark.parametrize("value, limits", [("1M", {"minimum": 1.0}), ("5m", {"minimum": 1.0}),
+                                           ("200Mohm", {"maximum": 0.1})])
+def test_milli_out_of_range_says_meg_is_mega(value, limits):
+    with pytest.raises(UnitError, match="in SPICE M and m are milli, and MEG is mega$"):
+        units.quantity("r", value, "ohm", **limits)
+
+
+@pytest.mark.parametrize("value, limits", [("1MEG", {"maximum": 1e5}), ("1k", {"maximum": 100.0}),
+                                           (0.5, {"minimum": 1.0})])
+def test_other_values_out_of_range_get_no_milli_note(value, limits):
+    with pytest.raises(UnitError) as error:
+        units.quantity("r", value, "ohm", **limits)
+    assert "milli" not in str(error.value)
+
+
+def test_garbled_value_carries_no_limit():
+    with pytest.raises(UnitError) as error:
+        units.quantity("r", "1Mx", "ohm", minimum=1.0)
+    assert error.value.limit is None and "milli" not in str(error.value)

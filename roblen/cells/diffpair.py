@@ -60,15 +60,18 @@ class DiffPair(Primitive):
         check_name(self.name)
         if not isinstance(self.shared_source, bool):
             raise CellError(f"shared_source = {self.shared_source!r}: True or False is needed")
-        fingers = units.count("fingers", self.fingers, minimum=1)
-        dummies = units.count("dummies", self.dummies, minimum=1)
-        length = units.length("l", self.l, minimum=kit.MIN_L_NMOS)
+        fingers = units.count("fingers", self.fingers, minimum=1, maximum=kit.MAX_NG_NMOS)
+        dummies = units.count("dummies", self.dummies, minimum=1, maximum=kit.MAX_NG_NMOS)
+        length = units.length("l", self.l, minimum=kit.MIN_L_NMOS, maximum=kit.MAX_L_NMOS)
         width = units.length("w", self.w)
 
         finger = width / fingers
         if finger < kit.MIN_W_NMOS * (1 - 1e-9):
             raise units.UnitError("w", self.w, f"{units.format_si(finger)}m per finger over {fingers} fingers "
                                   f"is below the kit's minimum of {units.format_si(kit.MIN_W_NMOS)}m")
+        if finger > kit.MAX_W_NMOS * (1 + 1e-9):
+            raise units.UnitError("w", self.w, f"{units.format_si(finger)}m per finger over {fingers} fingers "
+                                  f"is above the kit's maximum of {units.format_si(kit.MAX_W_NMOS)}m", "m", "maximum")
         step = 10e-9 if finger < NARROW_FINGER else units.GRID_M
         if abs(finger / step - round(finger / step)) > 1e-6:
             raise units.UnitError("w", self.w, f"{units.format_si(finger)}m per finger over {fingers} fingers "

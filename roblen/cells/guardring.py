@@ -24,9 +24,9 @@ class GuardRing(Primitive):
 
     def __post_init__(self):
         check_name(self.name)
-        ring = units.length("ring", self.ring, minimum=MIN_RING_UM * 1e-6)
-        width = units.length("width", self.width, minimum=kit.RULES["Act.b"] * 1e-6)
-        height = units.length("height", self.height, minimum=kit.RULES["Act.b"] * 1e-6)
+        ring = units.length("ring", self.ring, minimum=MIN_RING_UM * 1e-6, maximum=kit.MAX_RING)
+        width = units.length("width", self.width, minimum=kit.RULES["Act.b"] * 1e-6, maximum=kit.MAX_EXTENT)
+        height = units.length("height", self.height, minimum=kit.RULES["Act.b"] * 1e-6, maximum=kit.MAX_EXTENT)
         object.__setattr__(self, "ring", ring)
         object.__setattr__(self, "width", width)
         object.__setattr__(self, "height", height)

@@ -238,19 +238,19 @@ class CoupledInductor(Primitive):
             if not isinstance(getattr(self, field), bool):
                 raise CellError(f"{field} = {getattr(self, field)!r}: True or False")
 
-        width = units.length("width", self.width, minimum=kit.MIN_W_TM2)
+        width = units.length("width", self.width, minimum=kit.MIN_W_TM2, maximum=kit.MAX_EXTENT)
         space = kit.MIN_S_TM2
         values = {"width": width}
-        values["gap"] = units.length("gap", self.gap, minimum=space)
+        values["gap"] = units.length("gap", self.gap, minimum=space, maximum=kit.MAX_EXTENT)
         if self.shape == "octagon":
-            values["diameter"] = units.length("diameter", self.diameter, minimum=space)
-            values["lead_gap"] = units.length("lead_gap", self.lead_gap, minimum=space)
+            values["diameter"] = units.length("diameter", self.diameter, minimum=space, maximum=kit.MAX_EXTENT)
+            values["lead_gap"] = units.length("lead_gap", self.lead_gap, minimum=space, maximum=kit.MAX_EXTENT)
         else:
-            values["span"] = units.length("span", self.span, minimum=space)
+            values["span"] = units.length("span", self.span, minimum=space, maximum=kit.MAX_EXTENT)
             shortest = 2 * width + (CLEARANCE_UM + PIN_UM) * 1e-6
-            values["length"] = units.length("length", self.length, minimum=shortest)
+            values["length"] = units.length("length", self.length, minimum=shortest, maximum=kit.MAX_EXTENT)
         if self.shape == "serpentine":
-            legs = units.count("legs", self.legs, minimum=4)
+            legs = units.count("legs", self.legs, minimum=4, maximum=kit.MAX_UNITS)
             if legs % 2:
                 raise CellError(f"legs = {legs}: an even count keeps both leads on the IND edge")
             values["legs"] = legs
@@ -266,14 +266,24 @@ class CoupledInductor(Primitive):
             raise CellError(f"reversed = {self.reversed!r}: True or False for each of {count} winding(s)")
         object.__setattr__(self, "reversed", tuple(flags[:count]))
 
-        strip = units.length("shield_strip", self.shield_strip, minimum=kit.MIN_W_M1)
+        strip = units.length("shield_strip", self.shield_strip, minimum=kit.MIN_W_M1, maximum=kit.MAX_EXTENT)
         space = strip_space_um(units.um(strip), 100.0) * 1e-6
-        pitch = units.length("shield_pitch", self.shield_pitch, minimum=strip + space)
+        pitch = units.length("shield_pitch", self.shield_pitch, minimum=strip + space, maximum=kit.MAX_EXTENT)
         object.__setattr__(self, "shield_strip", strip)
         object.__setattr__(self, "shield_pitch", pitch)
 
         # geometry that cannot be drawn or cut is refused here rather than in draw()
         self.windings()
+        drawn, margin = self._layout()
+        extent = (max(winding.region(margin)[2] for winding in drawn) - drawn[0].region(margin)[0],
+                  max(winding.region(margin)[3] for winding in drawn) + LEAD_UM)
+        largest = units.um(kit.MAX_EXTENT)
+        if max(extent) > largest * (1 + 1e-9):
+            fields = {"octagon": ("width", "diameter"), "hairpin": ("width", "span", "length"),
+                      "serpentine": ("width", "span", "legs", "length")}[self.shape] + (("gap",) if self.pair else ())
+            reason = (f"the windings span {extent[0]:.10g} by {extent[1]:.10g} um, "
+                      f"beyond the maximum extent of {largest:g} um")
+            raise CellError(f"{', '.join(fields)}: {reason}", fields, reason)
 
     # GEOMETRY
     def _size_um(self):

@@ -31,16 +31,26 @@ class MimArray(Primitive):
 
     def __post_init__(self):
         check_name(self.name)
-        w = units.length("w", self.w, minimum=kit.MIN_W_MIM)
-        l = units.length("l", self.l, minimum=kit.MIN_W_MIM)
+        w = units.length("w", self.w, minimum=kit.MIN_W_MIM, maximum=kit.MAX_W_MIM)
+        l = units.length("l", self.l, minimum=kit.MIN_W_MIM, maximum=kit.MAX_W_MIM)
         area = units.um(w) * units.um(l)
         if area < MIN_AREA_UM2 * (1 - 1e-9) or area > MAX_AREA_UM2 * (1 + 1e-9):
-            raise CellError(f"w = {self.w!r}, l = {self.l!r}: a unit of {area:.4g} um2 is outside "
-                            f"{MIN_AREA_UM2} to {MAX_AREA_UM2} um2 (Layout Rules, section 6.11, MIM.f and MIM.g)")
+            reason = (f"a unit of {area:.4g} um2 is outside {MIN_AREA_UM2} to {MAX_AREA_UM2} um2 "
+                      f"(Layout Rules, section 6.11, MIM.f and MIM.g)")
+            raise CellError(f"w = {self.w!r}, l = {self.l!r}: {reason}", ("w", "l"), reason)
         object.__setattr__(self, "w", w)
         object.__setattr__(self, "l", l)
-        object.__setattr__(self, "columns", units.count("columns", self.columns))
-        object.__setattr__(self, "rows", units.count("rows", self.rows))
+        columns = units.count("columns", self.columns, maximum=kit.MAX_UNITS)
+        rows = units.count("rows", self.rows, maximum=kit.MAX_UNITS)
+        extent = (columns * (units.um(w) + SPACE_UM), rows * (units.um(l) + SPACE_UM))
+        largest = units.um(kit.MAX_EXTENT)
+        if max(extent) > largest * (1 + 1e-9):
+            reason = (f"the array spans {extent[0]:.10g} by {extent[1]:.10g} um, "
+                      f"beyond the maximum extent of {largest:g} um")
+            raise CellError(f"w = {self.w!r}, l = {self.l!r}, columns = {columns}, rows = {rows}: {reason}",
+                            ("w", "l", "columns", "rows"), reason)
+        object.__setattr__(self, "columns", columns)
+        object.__setattr__(self, "rows", rows)
 
     @property
     def units_count(self):

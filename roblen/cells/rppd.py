@@ -27,21 +27,25 @@ class RppdTerm(Primitive):
 
     def __post_init__(self):
         check_name(self.name)
-        object.__setattr__(self, "w", units.length("w", self.w, minimum=kit.MIN_W_RPPD))
-        object.__setattr__(self, "l", units.length("l", self.l, minimum=kit.MIN_L_RPPD))
+        object.__setattr__(self, "w", units.length("w", self.w, minimum=kit.MIN_W_RPPD, maximum=kit.MAX_W_RPPD))
+        object.__setattr__(self, "l", units.length("l", self.l, minimum=kit.MIN_L_RPPD, maximum=kit.MAX_L_RPPD))
 
     @classmethod
     def for_resistance(cls, name, ohms, w):
         """The cell of width w whose nominal resistance is nearest to ohms."""
         target = units.quantity("ohms", ohms, "ohm")
-        width = units.length("w", w, minimum=kit.MIN_W_RPPD)
+        width = units.length("w", w, minimum=kit.MIN_W_RPPD, maximum=kit.MAX_W_RPPD)
         width_um = units.um(width)
         body = target - 2 * CONTACT_OHM_UM / width_um
         length_um = body * (width_um + WIDTH_OFFSET_UM) / kit.RSH_RPPD
         if length_um * 1e-6 < kit.MIN_L_RPPD * (1 - 1e-9):
             shortest = cls(name=name, w=width, l=kit.MIN_L_RPPD)
-            raise CellError(f"ohms = {ohms!r}: below {shortest.resistance_ohm:.1f} ohm, "
-                            f"the least an rppd of w = {units.format_si(width)}m can give")
+            raise units.UnitError("ohms", ohms, f"below {shortest.resistance_ohm:.1f} ohm, the least that an rppd "
+                                  f"{units.format_si(width)}m wide can give", "ohm", "minimum")
+        if length_um * 1e-6 > kit.MAX_L_RPPD * (1 + 1e-9):
+            longest = cls(name=name, w=width, l=kit.MAX_L_RPPD)
+            raise units.UnitError("ohms", ohms, f"above {longest.resistance_ohm:.4g} ohm, the most that an rppd "
+                                  f"{units.format_si(width)}m wide can give", "ohm", "maximum")
         return cls(name=name, w=width, l=length_um * 1e-6)
 
     @property

@@ -23,6 +23,15 @@ STACK = 3.0             # via stack pad
 
 SIDES = {"P": 1, "N": -1}
 
+# the section's fields behind each field of its parts
+FIELDS_OF_PART = {
+    "pair_device": {"w": ("w_device", "fingers"), "l": ("l_device",), "fingers": ("fingers",)},
+    "windings_cell": {"width": ("winding_width",), "length": ("winding_length", "winding_width"),
+                      "span": ("winding_span",), "gap": ("winding_gap",)},
+    "termination": {"ohms": ("rt_ohm", "rt_width"), "w": ("rt_width",)},
+    "trim": {"w": ("ct_side",), "l": ("ct_side",)},
+}
+
 
 def _mirror(sign):
     """P side as drawn, N side mirrored about the axis."""
@@ -56,21 +65,40 @@ class LcSection(Primitive):
         check_name(self.name)
         if not isinstance(self.drain_reversed, bool):
             raise CellError(f"drain_reversed = {self.drain_reversed!r}: True or False")
-        w_device = units.length("w_device", self.w_device, minimum=2 * kit.MIN_W_NMOS)
-        object.__setattr__(self, "w_device", w_device)
-        object.__setattr__(self, "l_device", units.length("l_device", self.l_device, minimum=kit.MIN_L_NMOS))
+        given = {field: getattr(self, field) for field in FIELDS_OF_PART["pair_device"]["w"]
+                 + ("l_device", "rt_ohm", "winding_width", "winding_length", "winding_span", "winding_gap",
+                    "rt_width", "ct_side")}
+        object.__setattr__(self, "fingers", units.count("fingers", self.fingers, maximum=kit.MAX_NG_NMOS))
+        object.__setattr__(self, "w_device", units.length("w_device", self.w_device, minimum=2 * kit.MIN_W_NMOS))
+        object.__setattr__(self, "l_device", units.length("l_device", self.l_device, minimum=kit.MIN_L_NMOS,
+                                                          maximum=kit.MAX_L_NMOS))
         object.__setattr__(self, "rt_ohm", units.quantity("rt_ohm", self.rt_ohm, "ohm"))
-        minimums = {"winding_width": kit.MIN_W_TM2, "winding_length": None, "winding_span": kit.MIN_S_TM2,
-                    "winding_gap": kit.MIN_S_TM2, "rt_width": kit.MIN_W_RPPD, "ct_side": kit.MIN_W_MIM}
-        for field, minimum in minimums.items():
-            object.__setattr__(self, field, units.length(field, getattr(self, field), minimum=minimum))
+        limits = {"winding_width": (kit.MIN_W_TM2, kit.MAX_EXTENT), "winding_length": (None, kit.MAX_EXTENT),
+                  "winding_span": (kit.MIN_S_TM2, kit.MAX_EXTENT), "winding_gap": (kit.MIN_S_TM2, kit.MAX_EXTENT),
+                  "rt_width": (kit.MIN_W_RPPD, kit.MAX_W_RPPD), "ct_side": (kit.MIN_W_MIM, kit.MAX_W_MIM)}
+        for field, (minimum, maximum) in limits.items():
+            object.__setattr__(self, field, units.length(field, getattr(self, field), minimum, maximum))
 
-        # the parts check the limits that depend on more than one field
-        for part in ("pair_device", "windings_cell", "termination", "trim"):
+        # the parts check the limits that depend on more than one field, and a refusal names our own fields
+        for part, fields in FIELDS_OF_PART.items():
             try:
                 getattr(self, part)
             except (units.UnitError, CellError) as error:
-                raise CellError(f"{self.name}: its {part.replace('_', ' ')} cannot be drawn ({error})") from None
+                raise self._blame(part, fields, given, error) from None
+
+    def _blame(self, part, fields, given, error):
+        """The refusal of a part, reworded to name the section's own fields and their values as given."""
+        named = []
+        for inner in error.fields:
+            named += [field for field in fields.get(inner, ()) if field not in named]
+        what = f"its {part.replace('_', ' ')} cannot be drawn"
+        if not named:
+            return CellError(f"{self.name}: {what} ({error})")
+        tail = ""
+        if getattr(error, "limit", None):
+            tail = units.hint(given[named[0]], error.unit, error.limit == "maximum")
+        values = ", ".join(f"{field} = {given[field]!r}" for field in named)
+        return CellError(f"{values}: {what} ({error.reason}{tail})", named, f"{what} ({error.reason}{tail})")
 
     # PARTS
     @property

@@ -56,13 +56,13 @@ class Shield(Primitive):
         if self.orientation not in ORIENTATIONS:
             raise CellError(f"orientation = {self.orientation!r}: one of {', '.join(ORIENTATIONS)}")
         minimum = kit.MIN_W_M1
-        strip = units.length("strip", self.strip, minimum=minimum)
-        spine = units.length("spine", self.spine, minimum=max(minimum, TAP_UM * 1e-6))
-        width = units.length("width", self.width, minimum=spine + strip)
-        height = units.length("height", self.height, minimum=spine + strip)
+        strip = units.length("strip", self.strip, minimum=minimum, maximum=kit.MAX_EXTENT)
+        spine = units.length("spine", self.spine, minimum=max(minimum, TAP_UM * 1e-6), maximum=kit.MAX_EXTENT)
+        width = units.length("width", self.width, minimum=spine + strip, maximum=kit.MAX_EXTENT)
+        height = units.length("height", self.height, minimum=spine + strip, maximum=kit.MAX_EXTENT)
         run = units.um(width if self.orientation == "horizontal" else height)
         space = strip_space_um(units.um(strip), run) * 1e-6
-        pitch = units.length("pitch", self.pitch, minimum=strip + space)
+        pitch = units.length("pitch", self.pitch, minimum=strip + space, maximum=kit.MAX_EXTENT)
         for field, value in (("strip", strip), ("pitch", pitch), ("spine", spine),
                              ("width", width), ("height", height)):
             object.__setattr__(self, field, value)
