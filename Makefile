@@ -1,6 +1,11 @@
 VENV = build/venv
 PYTHON ?= $(VENV)/bin/python
 ROBLEN = $(PYTHON) -m roblen.cli
+
+# every recipe, and every bench command that signoff starts from one, finds the project's environment first
+SYSTEM_PATH := $(subst $(abspath $(VENV))/bin:,,$(PATH))
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export VIRTUAL_ENV := $(abspath $(VENV))
 EXTRACTED = ind_octagon ind_hairpin ind_pair ind_serpentine lcsection
 
 .PHONY: all setup build extract views test signoff coupling clean
@@ -9,7 +14,7 @@ all: build extract
 
 # PYTHON ENVIRONMENT
 setup:
-	python3.11 -m venv $(VENV)
+	PATH="$(SYSTEM_PATH)" python3.11 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
 
 # DRAWN VIEWS
