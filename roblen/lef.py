@@ -40,20 +40,18 @@ def _port_texts(cell, metal):
     return texts
 
 
-def abstract(cell, ports, generator):
-    """Writes a LEF macro for cell, in which each port is the metal polygon under its label.
-
-    ports lists the cell's port names in order; generator names what wrote the file.
-    Every other piece of metal is an obstruction, so that all metal is covered.
-    """
+def _flat(cell):
     layout = cell.layout()
     flat = layout.cell(layout.add_cell(cell.name + "__lef"))
     flat.copy_tree(cell)
     flat.flatten(True)
+    return flat
 
-    metals = {metal: db.Region(flat.shapes(layer(layout, metal))).merged() for metal in kit.METALS}
+
+def _ports(flat, ports, metals, cell_name):
+    """The metal under each port's labels, as (metal, region) pieces, keyed by port name."""
+    layout = flat.layout()
     pins = {name: [] for name in ports}
-    obstructions = {metal: region.dup() for metal, region in metals.items()}
 
     # The kit's LVS deck cuts the top metals at IND edges, so a winding's pins end there.
     windings = db.Region(flat.shapes(layer(layout, "IND")))
@@ -65,12 +63,39 @@ def abstract(cell, ports, generator):
             probe = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
             touched = pieces.interacting(probe)
             if touched.is_empty():
-                raise LefError(f"{cell.name}: label {name} on {metal} lies on no metal")
+                raise LefError(f"{cell_name}: label {name} on {metal} lies on no metal")
             pins[name].append((metal, touched))
-            obstructions[metal] -= touched
     unlabelled = [name for name, shapes in pins.items() if not shapes]
     if unlabelled:
-        raise LefError(f"{cell.name}: no label on metal for port(s) {', '.join(unlabelled)}")
+        raise LefError(f"{cell_name}: no label on metal for port(s) {', '.join(unlabelled)}")
+    return pins
+
+
+def port_boxes(cell, ports):
+    """(port, metal, box in database units) for the metal under every port label of cell."""
+    flat = _flat(cell)
+    try:
+        metals = {metal: db.Region(flat.shapes(layer(cell.layout(), metal))).merged() for metal in kit.METALS}
+        pins = _ports(flat, ports, metals, cell.name)
+        return [(name, metal, region.bbox()) for name in ports for metal, region in pins[name]]
+    finally:
+        cell.layout().delete_cell(flat.cell_index())
+
+
+def abstract(cell, ports, generator):
+    """Writes a LEF macro for cell, in which each port is the metal polygon under its label.
+
+    ports lists the cell's port names in order; generator names what wrote the file.
+    Every other piece of metal is an obstruction, so that all metal is covered.
+    """
+    layout = cell.layout()
+    flat = _flat(cell)
+    metals = {metal: db.Region(flat.shapes(layer(layout, metal))).merged() for metal in kit.METALS}
+    pins = _ports(flat, ports, metals, cell.name)
+    obstructions = {metal: region.dup() for metal, region in metals.items()}
+    for shapes in pins.values():
+        for metal, touched in shapes:
+            obstructions[metal] -= touched
 
     box = flat.bbox()
     lines = [

@@ -1,13 +1,34 @@
 """What every roblen cell offers: spice(), gds() and lef()."""
 
+import os
+from dataclasses import dataclass
 from pathlib import Path
+
+import klayout.db as db
 
 from .. import lef as lef_writer
 from .. import layout as drawing
 
 
+@dataclass(frozen=True)
+class Pin:
+    """One port as drawn: its metal layer, and the centre and size of the metal under its label in metres."""
+
+    name: str
+    layer: str
+    x: float
+    y: float
+    width: float
+    height: float
+
+
 class CellError(ValueError):
-    """A cell's fields do not describe a cell that can be drawn."""
+    """A cell's fields do not describe a cell that can be drawn; fields names those to blame, if known."""
+
+    def __init__(self, message, fields=(), reason=None):
+        super().__init__(message)
+        self.fields = tuple(fields)
+        self.reason = reason or message
 
 
 def check_name(name):
@@ -47,15 +68,51 @@ class Primitive:
         lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
 
-    def gds(self, layout=None):
-        """Draws the cell into layout (a new one if None) and returns the cell."""
-        layout = layout or drawing.new_layout()
-        existing = layout.cell(self.name)
-        if existing is not None:
-            return existing
-        cell = layout.create_cell(self.name)
-        self.draw(cell)
+    def gds(self, target=None):
+        """Draws the cell and returns it as a klayout.db.Cell.
+
+        target is a klayout.db.Layout to draw into, a path to write a GDS file to, or None. Without a
+        layout of the caller's, the returned cell holds its own layout, so it stays usable.
+        """
+        if isinstance(target, db.Layout):
+            existing = target.cell(self.name)
+            if existing is not None:
+                return existing
+            cell = target.create_cell(self.name)
+            self.draw(cell)
+            return cell
+        if target is not None and not isinstance(target, (str, os.PathLike)):
+            raise CellError(f"gds({target!r}): give a klayout.db.Layout, a file path or nothing")
+
+        layout = drawing.new_layout()
+        cell = self.gds(layout)
+        cell.roblen_layout = layout  # a klayout cell dies with its layout
+        if target is not None:
+            path = Path(target)
+            if path.is_dir() or not path.parent.is_dir():
+                raise CellError(f"gds({str(path)!r}): not a file in an existing folder")
+            try:
+                drawing.write(layout, path)
+            except (RuntimeError, OSError) as error:
+                raise CellError(f"gds({str(path)!r}): cannot write it ({error})") from None
         return cell
+
+    def pins(self, gds=None):
+        """Every port label of the drawn cell, with the metal under it, as Pin records in metres.
+
+        gds names a GDS file that holds the cell as roblen build wrote it; without it the cell is drawn.
+        """
+        if gds is None:
+            cell = self.gds()
+        else:
+            cell = _read_cell(gds, self.name)
+        try:
+            boxes = lef_writer.port_boxes(cell, self.ports)
+        except lef_writer.LefError as error:
+            raise CellError(str(error)) from None
+        per_metre = round(1e6 / cell.layout().dbu)  # a division keeps 8000 dbu at exactly 8e-06 m
+        return [Pin(name, metal, (box.left + box.right) / 2 / per_metre, (box.bottom + box.top) / 2 / per_metre,
+                    box.width() / per_metre, box.height() / per_metre) for name, metal, box in boxes]
 
     def lef(self):
         layout = drawing.new_layout()
@@ -72,3 +129,19 @@ class Primitive:
         drawing.write(layout, folder / "gds" / f"{self.name}.gds")
         (folder / "spice" / f"{self.name}.spice").write_text(self.spice())
         (folder / "lef" / f"{self.name}.lef").write_text(lef_writer.abstract(cell, self.ports, self.generator))
+
+
+def _read_cell(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"GDS {path} does not exist; roblen build writes it")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CellError(f"GDS {path} is not a readable layout: {str(error).splitlines()[0]}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise CellError(f"GDS {path} holds no cell {name}")
+    cell.roblen_layout = layout
+    return cell

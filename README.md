@@ -19,7 +19,40 @@ This release holds the primitives and one differential section, LcSection, taken
 | shield | patterned Metal1 strips tied to VSS | VSS |
 | lcsection | one differential pi-section of dlc6 | INP INN OUTP OUTN VDDC VSS |
 
-Every cell is a frozen dataclass whose fields take SI numbers or SPICE strings ("2u", "265p", "1.5k"). A field checks its unit and the kit's minimum and snaps lengths to the 5 nm grid. Each cell writes its own `spice()`, `gds()` and `lef()`, and the schematic is written from the dataclass, apart from the layout.
+Every cell is a frozen dataclass whose fields take SI numbers or SPICE strings ("2u", "265p", "1.5k"). A field checks its unit, the kit's minimum and a maximum, and snaps lengths to the 5 nm grid. Each cell writes its own `spice()`, `gds()` and `lef()`, and the schematic is written from the dataclass, apart from the layout. `pins()` lists every port as drawn (below).
+
+```python
+from roblen import DiffPair
+
+pair = DiffPair(name="pair", w="10u", l="0.13u", fingers=4)
+print(pair.spice())
+
+cell = pair.gds()           # a klayout.db.Cell that holds its own layout
+print(cell.name, cell.dbbox())
+pair.gds("pair.gds")        # the same cell written to a GDS file
+
+for pin in pair.pins():
+    print(pin.name, pin.layer, pin.x, pin.y, pin.width, pin.height)
+```
+
+A plain number is in SI units, so `DiffPair(w=10)` asks for 10 m and is refused with the suffixed form in the message ("10u"). Note that SPICE reads M as milli, so a resistance of "1M" is one milliohm; mega is MEG. The upper limits are the kit PCells' own (sg13_lv_nmos at most 10 um per finger, 10 um long and 100 fingers; rppd and cap_cmim at most 1 mm a side) and ours for what the kit does not bound: a winding pair, ring, shield or capacitor array spans at most 1 mm, a guard ring is at most 10 um wide, and a serpentine or array has at most 100 legs, columns or rows. A refusal names the field as the user gave it, also when a part of a larger cell is the one that cannot be drawn (`LcSection(fingers=3)` names fingers and w_device).
+
+## Ports as drawn
+
+`cell.pins()` reads the cell's own port labels and gives, for each, the metal layer and the centre and size of the metal under it, in metres. It draws the cell, or reads it from a GDS that `roblen build` wrote (`pins("build/gds/lcsection.gds")`). A port with several labels has several entries, and a port without a label on metal is an error. The pins of lcsection in um, as `LcSection().pins()` gives them (tests/test_section.py holds this table to the drawing):
+
+| port | layer | x | y | width | height |
+|---|---|---|---|---|---|
+| INP | TopMetal2 | 5 | 22.775 | 8 | 34.45 |
+| INN | TopMetal2 | 5 | -22.775 | 8 | 34.45 |
+| OUTP | TopMetal2 | 73 | 22.775 | 8 | 34.45 |
+| OUTN | TopMetal2 | 73 | -22.775 | 8 | 34.45 |
+| VDDC | Metal3 | 158.5 | 0 | 10 | 51.3 |
+| VSS | Metal1 | 80 | 189.4 | 162 | 303.2 |
+| VSS | Metal1 | 80 | -189.4 | 162 | 303.2 |
+| VSS | Metal1 | 5 | 0 | 8.62 | 10.1 |
+
+The line ports are the TopMetal2 leads below the IND regions, the two large VSS pins are the shields under the windings, and the small one is the first pair's guard ring.
 
 ## Windings and extraction
 
@@ -37,7 +70,21 @@ The tests alone, in a fresh Python environment under build/venv:
 
     make setup test
 
-Both need the machine's KLayout, Magic, ngspice and signoff on PATH and the kit under $PDK_ROOT. Every Python package comes from PyPI as named in pyproject.toml, and none needed a substitute.
+Both need the machine's KLayout, Magic, ngspice and signoff on PATH and the kit under $PDK_ROOT. Every Python package comes from PyPI as named in pyproject.toml, and none needed a substitute. Every make target, and every bench that signoff starts, runs roblen from build/venv. To use the `roblen` command and the Python API by hand, activate it first:
+
+    . build/venv/bin/activate
+    roblen build
+    roblen show lcsection -o lcsection.png
+
+## Pictures
+
+`roblen show CELL -o FILE.png` draws a cell that `roblen build` has built, from its GDS in the build folder (`--build`, default build), with the kit's layer properties and every hierarchy level shown. The picture is 1200 by 900 pixels unless `--width` and `--height` say otherwise, and each side must lie between 64 and 8000 pixels. The PNG carries a Software text chunk that names the command and the cell. The picture is written under a temporary name and renamed at the end, so a refusal prints one line and leaves any earlier picture in place.
+
+The picture of lcsection was drawn with
+
+    roblen show lcsection -o doc/images/lcsection.png --width 480 --height 1800
+
+![lcsection](doc/images/lcsection.png)
 
 ## Tools
 
