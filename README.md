@@ -6,6 +6,8 @@ This release holds the primitives and one differential section, LcSection, taken
 
 ## Cells
 
+The ports are listed in their schematic order. Their layers and positions as drawn come from `cell.pins()`, and lcsection's are under [Ports as drawn](#ports-as-drawn).
+
 | cell | what it is | ports |
 |---|---|---|
 | diffpair | two interdigitated sg13_lv_nmos with dummies in a guard ring, sources on VSS | DA GA DB GB VSS |
