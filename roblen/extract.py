@@ -23,6 +23,7 @@ TOPMETAL2_TEXT = kit.LAYERS["TopMetal2.text"]
 ELEMENTS = "XCRMDQ"  # kit devices as subcircuits or primitives, R and C
 REQUIRED = ("instance", "la_net", "lb_net", "sub_net", "line", "cut", "la_point", "lb_point")
 NET_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_\[\]<>.:$!]*$")
+EXT_TOKEN = re.compile(r'"([^"]*)"|(\S+)')
 
 
 class ExtractError(RuntimeError):
@@ -284,7 +285,10 @@ def run_magic(gds, cell, work):
     if errors or run.returncode != 0 or "ROBLEN DONE" not in run.stdout or not netlist.is_file():
         reason = errors[0][len("ROBLEN ERROR:"):].strip() if errors else f"exit code {run.returncode}"
         raise ExtractError(f"Magic failed to extract {cell}: {reason} (log {log})")
-    return read_netlist(netlist.read_text(), cell)
+
+    extraction = read_extraction(work / f"{cell}.ext")
+    checked = check_devices(read_netlist(netlist.read_text(), cell), extraction)
+    return fold_resistor_bodies(checked, extraction)
 
 
 def read_netlist(text, cell):
@@ -294,21 +298,36 @@ def read_netlist(text, cell):
     if start is None:
         raise ExtractError(f"Magic's netlist holds no .subckt {cell}")
     body = []
-    capacitance = {}
     for line in lines[start + 1:]:
         if line.lower().startswith(".ends"):
             break
-        kind = line[0].upper()
-        if kind not in ELEMENTS:
+        if line[0].upper() not in ELEMENTS:
             raise ExtractError(f"Magic's netlist of {cell} holds {line.split()[0]}, "
                                f"which is no kit device, R or C")
         body.append(line)
-        if kind == "C":
-            name, first, second, value = line.split()[:4]
+    return _netlist(cell, body)
+
+
+def _netlist(cell, lines):
+    capacitance = {}
+    for line in lines:
+        if line[0].upper() == "C":
+            first, second, farads = _capacitor(cell, line)
             if first != second:
                 pair = frozenset((first, second))
-                capacitance[pair] = capacitance.get(pair, 0.0) + units.parse(name, value, "F")
-    return Netlist(cell, body, capacitance)
+                capacitance[pair] = capacitance.get(pair, 0.0) + farads
+    return Netlist(cell, list(lines), capacitance)
+
+
+def _capacitor(cell, line):
+    tokens = line.split()
+    if len(tokens) < 4:
+        raise ExtractError(f"Magic's netlist of {cell}: {line!r} is not a capacitor line")
+    try:
+        farads = units.parse(tokens[0], tokens[3], "F")
+    except units.UnitError as error:
+        raise ExtractError(f"Magic's netlist of {cell}: {error}") from None
+    return tokens[1], tokens[2], farads
 
 
 def _terminals(line):
@@ -330,6 +349,336 @@ def _terminals(line):
     if kind == "D":
         return tokens[1:3]
     return []
+
+
+def _call(line):
+    """Name, nets, model and parameters of a subcircuit call."""
+    tokens = line.split()
+    positional = []
+    for token in tokens[1:]:
+        if "=" in token:
+            break
+        positional.append(token)
+    parameters = {}
+    for token in tokens[1 + len(positional):]:
+        key, _, value = token.partition("=")
+        parameters[key.lower()] = value
+    return tokens[0], positional[:-1], (positional[-1] if positional else ""), parameters
+
+
+# MAGIC'S EXTRACTION FILE
+
+@dataclass(frozen=True)
+class Terminal:
+    net: str
+    area: int = None  # square .ext units, None where Magic gave the terminal no diffusion of its own
+    perimeter: int = None
+
+
+@dataclass(frozen=True)
+class Device:
+    """One device line of Magic's .ext. The first terminal is the gate, or the body of a resistor."""
+
+    line: int
+    kind: str
+    model: str
+    parameters: dict
+    substrate: str
+    terminals: tuple
+
+
+@dataclass(frozen=True)
+class Extraction:
+    path: Path
+    unit: float  # metres per .ext length unit
+    names: dict  # model -> {Magic's parameter type: SPICE parameter}
+    devices: tuple
+
+
+def read_extraction(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"Magic wrote no extraction file {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractError(f"Magic's extraction file {path} is not readable: {error}") from None
+    return parse_extraction(text, path)
+
+
+def parse_extraction(text, path):
+    unit = None
+    names = {}
+    devices = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        tokens = EXT_TOKEN.findall(raw)
+        if not tokens:
+            continue
+        keyword = tokens[0][1]
+        where = f"Magic's extraction file {path}, line {number}"
+        if keyword == "scale":
+            if len(tokens) != 4 or not _is_number(tokens[3][1]) or float(tokens[3][1]) <= 0:
+                raise ExtractError(f"{where}: garbled scale line")
+            unit = float(tokens[3][1]) * 1e-8  # lscale, in centimicrons
+        elif keyword == "parameters":
+            if len(tokens) < 2 or not tokens[1][1]:
+                raise ExtractError(f"{where}: garbled parameters line")
+            pairs = [word.partition("=") for _, word in tokens[2:]]
+            if not all(key and equals and name for key, equals, name in pairs):
+                raise ExtractError(f"{where}: garbled parameters line")
+            names[tokens[1][1]] = {key: name for key, _, name in pairs}
+        elif keyword == "device":
+            devices.append(_device(where, number, tokens))
+    if unit is None:
+        raise ExtractError(f"Magic's extraction file {path} has no scale line")
+    return Extraction(Path(path), unit, names, tuple(devices))
+
+
+def _device(where, number, tokens):
+    garbled = ExtractError(f"{where}: garbled device line")
+    quoted = [bool(text) or not word for text, word in tokens]
+    words = [text or word for text, word in tokens]
+    if len(words) < 8 or any(quoted[:7]) or not all(_is_int(word) for word in words[3:7]):
+        raise garbled
+
+    index = 7
+    parameters = {}
+    while index < len(words) and not quoted[index]:
+        key, equals, value = words[index].partition("=")
+        if not (key and equals):
+            raise garbled
+        parameters[key] = value
+        index += 1
+
+    rest = list(zip(words[index + 1:], quoted[index + 1:]))
+    if index >= len(words) or not rest or len(rest) % 3:
+        raise garbled
+    terminals = []
+    for start in range(0, len(rest), 3):
+        (net, net_quoted), (length, length_quoted), (attributes, attributes_quoted) = rest[start:start + 3]
+        if not net_quoted or length_quoted or attributes_quoted or not _is_int(length):
+            raise garbled
+        terminals.append(Terminal(net, *_diffusion(attributes)))
+    return Device(number, words[1], words[2], parameters, words[index], tuple(terminals))
+
+
+def _diffusion(attributes):
+    """A terminal's area and perimeter, the first two integers in a row among its attributes."""
+    items = attributes.split(",")
+    for first, second in zip(items, items[1:]):
+        if _is_int(first) and _is_int(second):
+            return int(first), int(second)
+    return None, None
+
+
+def _is_int(word):
+    return re.fullmatch(r"[+-]?\d+", word) is not None
+
+
+def _is_number(word):
+    try:
+        return math.isfinite(float(word))
+    except ValueError:
+        return False
+
+
+# DEVICES
+
+def check_devices(netlist, extraction):
+    """Pairs each MOS and resistor line of Magic's netlist with its device line in the .ext.
+
+    Returns the netlist with the junction area and perimeter of every MOS terminal that
+    has no diffusion of its own set to zero.
+    """
+    cell = netlist.name
+    known = {device.model.lower() for device in extraction.devices}
+    devices = [device for device in extraction.devices if device.kind in ("msubckt", "rsubckt")]
+    checked = {device.model.lower() for device in devices}
+
+    calls = {}
+    for index, line in enumerate(netlist.lines):
+        if line[0].upper() != "X":
+            continue
+        call = _call(line)
+        name, _, model, _ = call
+        if model.lower() not in known:
+            raise ExtractError(f"{name} ({model}) in Magic's netlist of {cell} is no device "
+                               f"of {extraction.path}")
+        if model.lower() in checked:
+            calls[index] = call
+
+    expected = [_expected(device, extraction) for device in devices]
+    candidates = [[index for index, call in calls.items() if _fits(call, wanted)] for wanted in expected]
+    owner = _pair(candidates)
+    placed = set(owner.values())
+    for position, device in enumerate(devices):
+        if position not in placed:
+            raise ExtractError(f"Magic's netlist of {cell} has no line for the {device.model} "
+                               f"on line {device.line} of {extraction.path}")
+    for index, (name, _, model, _) in calls.items():
+        if index not in owner:
+            raise ExtractError(f"{name} ({model}) in Magic's netlist of {cell} matches no device "
+                               f"line of {extraction.path}")
+
+    # Zero the junction of a MOS terminal that Magic gave no area attributes. ext2spice would
+    # give it the area of its node in the device's resistance class, which in this kit is
+    # Metal1's, so a dummy with source and drain on VSS got all of VSS's Metal1.
+    lines = list(netlist.lines)
+    for index, position in owner.items():
+        _, _, values = expected[position]
+        fallback = {name for name, value in values.items() if value is None}
+        if fallback:
+            lines[index] = " ".join(f"{token.partition('=')[0]}=0"
+                                    if token.partition("=")[0].lower() in fallback else token
+                                    for token in lines[index].split())
+    return _netlist(cell, lines)
+
+
+def _expected(device, extraction):
+    """The model, nets and parameter values that ext2spice writes for device.
+
+    A value is None where ext2spice falls back on the node, for a terminal without area attributes.
+    """
+    gate, *diffusion = device.terminals
+    source = diffusion[0] if diffusion else gate
+    drain = diffusion[1] if len(diffusion) > 1 else source
+    extra = [terminal.net for terminal in diffusion[2:]]
+    if device.kind == "msubckt":
+        nets = [drain.net, gate.net, source.net] + extra
+    else:
+        nets = [source.net, drain.net] + extra
+    if device.substrate != "None":
+        nets.append(device.substrate)
+
+    unit = extraction.unit
+    values = {}
+    for key, name in extraction.names.get(device.model, {}).items():
+        if key in ("w", "l") and _is_number(device.parameters.get(key, "")):
+            values[name.lower()] = float(device.parameters[key]) * unit
+        elif len(key) == 2 and key[0] in "ap" and key[1].isdigit():
+            terminal = device.terminals[min(int(key[1]), len(device.terminals) - 1)]
+            if terminal.area is None:
+                values[name.lower()] = None
+            elif key[0] == "a":
+                values[name.lower()] = terminal.area * unit * unit
+            else:
+                values[name.lower()] = terminal.perimeter * unit
+    return device.model.lower(), nets, values
+
+
+def _fits(call, wanted):
+    _, nets, model, parameters = call
+    wanted_model, wanted_nets, values = wanted
+    if model.lower() != wanted_model or nets != wanted_nets:
+        return False
+    for name, value in values.items():
+        if name not in parameters:
+            return False
+        if value is not None:
+            try:
+                written = units.parse(name, parameters[name], None)
+            except units.UnitError:
+                return False
+            if not math.isclose(written, value, rel_tol=1e-3):
+                return False
+    return True
+
+
+def _pair(candidates):
+    """Gives each device a line of its own where it can (augmenting paths); returns line -> device."""
+    owner = {}
+
+    def place(device, seen):
+        for line in candidates[device]:
+            if line not in seen:
+                seen.add(line)
+                if line not in owner or place(owner[line], seen):
+                    owner[line] = device
+                    return True
+        return False
+
+    for device in range(len(candidates)):
+        place(device, set())
+    return owner
+
+
+# RESISTOR BODIES
+
+def fold_resistor_bodies(netlist, extraction):
+    """Moves the capacitance of each resistor body that only capacitors reach onto the resistor's ends.
+
+    Magic extracts the body of an rppd as a node of its own, which no element but its
+    capacitors reaches. A capacitance from the body to another net is shared half and half
+    onto the two ends, and a half that lands on that net itself is dropped. The body's
+    capacitance to the substrate terminal bn is dropped, because the kit's rppd model holds it.
+    """
+    cell = netlist.name
+    reached = set()
+    for line in netlist.lines:
+        if line[0].upper() != "C":
+            reached.update(_terminals(line))
+
+    bodies = {}
+    for device in extraction.devices:
+        if device.kind != "rsubckt":
+            continue
+        if len(device.terminals) != 3:
+            raise ExtractError(f"Magic's extraction file {extraction.path}, line {device.line}: "
+                               f"the {device.model} has {len(device.terminals) - 1} ends, not 2")
+        body, first, second = (terminal.net for terminal in device.terminals)
+        if body in reached or body in (first, second, device.substrate):
+            continue
+        if body in bodies:
+            raise ExtractError(f"Magic's extraction file {extraction.path}: node {body} is the body "
+                               f"of the resistors on lines {bodies[body][2]} and {device.line}")
+        bodies[body] = ((first, second), device.substrate, device.line)
+    if not bodies:
+        return netlist
+
+    kept = []
+    loose = {}
+    for line in netlist.lines:
+        if line[0].upper() == "C":
+            first, second, farads = _capacitor(cell, line)
+            if first in bodies or second in bodies:
+                if first != second:
+                    pair = frozenset((first, second))
+                    loose[pair] = loose.get(pair, 0.0) + farads
+                continue
+        kept.append(line)
+
+    for body, (ends, substrate, _) in bodies.items():
+        for pair in [pair for pair in loose if body in pair]:
+            farads = loose.pop(pair)
+            (other,) = pair - {body}
+            if other == substrate:
+                continue
+            for end in ends:
+                if end != other:
+                    share = frozenset((end, other))
+                    loose[share] = loose.get(share, 0.0) + farads / 2
+
+    names = {line.split()[0].lower() for line in kept}
+    number = 0
+    for pair, farads in loose.items():
+        number += 1
+        while f"cfold{number}" in names:
+            number += 1
+        first, second = sorted(pair)
+        kept.append(f"Cfold{number} {first} {second} {farads * 1e15:.6g}f")
+    return _netlist(cell, kept)
+
+
+def capacitor_only_nodes(lines, ports):
+    """Nets that no element but capacitors reaches, and that are not ports."""
+    reached = set(ports)
+    touched = set()
+    for line in lines:
+        if line[0].upper() == "C":
+            touched.update(_terminals(line))
+        else:
+            reached.update(_terminals(line))
+    return sorted(touched - reached)
 
 
 # NETLIST
@@ -370,10 +719,15 @@ def _extract(gds, cell, windings, ports, out, work):
     kept = [line for line in netlist.lines
             if not (line[0].upper() == "C" and frozenset(line.split()[1:3]) in faces)]
 
+    body = kept + [winding.line for winding in windings]
+    floating = capacitor_only_nodes(body, ports)
+    if floating:
+        raise ExtractError(f"node {floating[0]} of {cell} is reached only by capacitors "
+                           f"and is the body of no resistor in Magic's extraction")
+
     lines = [f"* generated by roblen extract from {cell}; do not edit",
              f".subckt {cell} {' '.join(ports)}"]
-    lines += kept
-    lines += [winding.line for winding in windings]
+    lines += body
     lines += [f".ends {cell}", ""]
     text = "\n".join(lines)
 

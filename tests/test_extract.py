@@ -1,15 +1,20 @@
 import copy
 import importlib.util
 import json
+import os
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from roblen import catalog, extract, units
+from roblen import catalog, cli, extract, kit, units
 
 CASES = Path(__file__).parent / "cases" / "extract"
 WINDINGS = CASES / "hairpin_pair.windings.json"
 SCHEMATIC = CASES / "hairpin_pair.spice"
+BODY_EXT = CASES / "resistor_body.ext"
+BODY_NETLIST = CASES / "resistor_body.spice"
+BODY = "a_100_200#"
 MODEL = Path(__file__).parents[1] / "models" / "inductor.spice"
 CELL = "hairpin_pair"
 
@@ -28,6 +33,28 @@ GENERATOR = _generator()
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layouts")
     return {"pair": GENERATOR.write(folder), "bridged": GENERATOR.write(folder, bridged=True)}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """Builds a catalogue cell and extracts it through roblen extract, once per cell for the module."""
+    built = {}
+
+    def build(name):
+        if name not in built:
+            folder = tmp_path_factory.mktemp(name)
+            cell = next(cell for cell in catalog.cells() if cell.name == name)
+            cell.write_views(folder)
+            records = folder / f"{name}.windings.json"
+            records.write_text(json.dumps(cell.windings()))
+            code = cli.main(["extract", "--gds", str(folder / "gds" / f"{name}.gds"), "--cell", name,
+                             "--windings", str(records), "--schematic", str(folder / "spice" / f"{name}.spice"),
+                             "--out", str(folder / "cut.spice"), "--work", str(folder / "cut")])
+            assert code == 0
+            built[name] = folder
+        return built[name]
+
+    return build
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +79,7 @@ def run(tmp_path, gds, windings=WINDINGS, schematic=SCHEMATIC, cell=CELL, work=T
 def assert_fails(capsys, result, *words):
     code, out = result
     message = capsys.readouterr().err.strip()
-    assert code != 0
+    assert code == 1
     assert not out.exists()
     assert len(message.splitlines()) == 1, message
     assert message.startswith("roblen extract: ")
@@ -147,16 +174,12 @@ def test_winding_capacitance_counted_once(pair_netlist, layouts, tmp_path):
 
 
 @pytest.mark.parametrize("name", ["ind_pair", "lcsection"])
-def test_drawn_cells_count_winding_capacitance_once(name, tmp_path):
+def test_drawn_cells_count_winding_capacitance_once(name, drawn, tmp_path):
     """Finding 3 again, on the catalogue's shielded pair and on the section as built."""
-    cell = next(cell for cell in catalog.cells() if cell.name == name)
-    cell.write_views(tmp_path)
-    gds = tmp_path / "gds" / f"{name}.gds"
-    records = tmp_path / f"{name}.windings.json"
-    records.write_text(json.dumps(cell.windings()))
-    text = extract.extract(gds, name, records, tmp_path / "spice" / f"{name}.spice", tmp_path / "cut.spice",
-                           tmp_path / "cut")
-    cut = extract.read_netlist(text, name)
+    folder = drawn(name)
+    gds = folder / "gds" / f"{name}.gds"
+    records = folder / f"{name}.windings.json"
+    cut = extract.read_netlist((folder / "cut.spice").read_text(), name)
 
     windings = extract.load_windings(records)
     work = tmp_path / "uncut"
@@ -168,6 +191,68 @@ def test_drawn_cells_count_winding_capacitance_once(name, tmp_path):
         whole = uncut.total({whole_net})
         assert whole > 20e-15, winding.instance
         assert halves == pytest.approx(whole, rel=0.02), winding.instance
+
+
+# DRAWN SECTION
+
+def written(folder):
+    """Ports and element lines of the netlist that roblen extract wrote."""
+    lines = extract._spice_lines((folder / "cut.spice").read_text())
+    assert lines[0].startswith(".subckt ") and lines[-1].startswith(".ends")
+    return lines[0].split()[2:], lines[1:-1]
+
+
+def test_drawn_section_has_no_capacitor_only_node(drawn):
+    folder = drawn("lcsection")
+    ports, body = written(folder)
+    reached = set(ports)
+    capacitors = set()
+    for line in body:
+        (capacitors if line[0].upper() == "C" else reached).update(extract._terminals(line))
+    assert capacitors - reached == set()
+
+    extraction = extract.read_extraction(folder / "cut" / "lcsection.ext")
+    bodies = [device.terminals[0].net for device in extraction.devices if device.kind == "rsubckt"]
+    assert len(bodies) == 2
+    nets = reached | capacitors
+    assert not [net for net in bodies if net in nets]
+
+
+def test_drawn_section_junctions_within_its_activ(drawn):
+    """No device has more source or drain area than the cell's whole Activ, and no longer edge."""
+    folder = drawn("lcsection")
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / "lcsection.gds"))
+    activ = db.Region(layout.cell("lcsection").begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"]))).merged()
+    area = activ.area() * (layout.dbu * 1e-6) ** 2
+    perimeter = activ.perimeter() * layout.dbu * 1e-6
+    assert 10e-12 < area < 1e-9
+
+    _, body = written(folder)
+    devices = [line for line in body if " sg13_lv_nmos " in line]
+    assert len(devices) == 24
+    for line in devices:
+        parameters = dict(token.split("=") for token in line.split() if "=" in token)
+        for key, bound in (("as", area), ("ad", area), ("ps", perimeter), ("pd", perimeter)):
+            assert 0 <= units.parse(key, parameters[key], None) <= bound, line
+
+
+def test_drawn_section_keeps_magic_capacitance(drawn):
+    """Only the cut faces and part of the resistor bodies' capacitance, under 1 fF, are left out."""
+    folder = drawn("lcsection")
+    cut = extract.read_netlist((folder / "cut.spice").read_text(), "lcsection")
+    magic = extract.read_netlist((folder / "cut" / "magic.spice").read_text(), "lcsection")
+    extraction = extract.read_extraction(folder / "cut" / "lcsection.ext")
+    bodies = {device.terminals[0].net for device in extraction.devices if device.kind == "rsubckt"}
+    faces = {frozenset((winding.la_net, winding.lb_net))
+             for winding in extract.load_windings(folder / "lcsection.windings.json")}
+
+    total = sum(magic.capacitance.values())
+    kept = sum(value for pair, value in magic.capacitance.items() if pair not in faces and not pair & bodies)
+    on_bodies = sum(value for pair, value in magic.capacitance.items() if pair & bodies)
+    assert 0.1e-15 < on_bodies < 1e-15
+    assert kept <= sum(cut.capacitance.values()) <= kept + on_bodies
+    assert sum(cut.capacitance.values()) >= 0.5 * total
 
 
 def inductor2_model(text):
@@ -380,6 +465,274 @@ def test_missing_argument_fails(capsys):
     assert len(message.splitlines()) == 1
 
 
+def test_error_outside_the_checks_exits_with_one(tmp_path, capsys):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("")
+    out = tmp_path / "out.spice"
+    code = extract.main(["--gds", str(tmp_path / "absent.gds"), "--cell", CELL, "--windings", str(WINDINGS),
+                         "--schematic", str(SCHEMATIC), "--out", str(out), "--work", str(blocker / "work")])
+    message = capsys.readouterr().err.strip()
+    assert code == 1
+    assert not out.exists()
+    assert len(message.splitlines()) == 1 and message.startswith("roblen extract: ")
+
+
+@pytest.mark.parametrize("arguments", [["--cell", CELL], ["--gds", "a.gds", "--cell", CELL, "--windings", "w.json",
+                                                         "--schematic", "s.spice", "--out", "o.spice", "--fast"]])
+def test_bad_arguments_exit_with_two(capsys, arguments):
+    code = extract.main(arguments)
+    message = capsys.readouterr().err.strip()
+    assert code == 2
+    assert len(message.splitlines()) == 1 and message.startswith("roblen extract: ")
+
+
 def test_capacitance_values_parse():
     netlist = extract.read_netlist(".subckt c A B\nC0 A B 2.5f\nC1 B A 0.5f\n.ends\n", "c")
     assert netlist.capacitance[frozenset(("A", "B"))] == pytest.approx(units.parse("C", "3f", "F"))
+
+
+# ELEMENT LINES
+
+def test_element_terminals():
+    netlist = extract.read_netlist((CASES / "elements.spice").read_text(), "elements")
+    lines = {line.split()[0]: line for line in netlist.lines}
+    assert extract._terminals(lines["M1000"]) == ["DRAIN", "GATE", "SOURCE", "BULK"]
+    assert extract._terminals(lines["D0"]) == ["ANODE", "CATHODE"]
+    assert netlist.nets == {"DRAIN", "GATE", "SOURCE", "BULK", "ANODE", "CATHODE"}
+
+
+def test_capacitor_only_nodes():
+    lines = extract.read_netlist((CASES / "elements.spice").read_text(), "elements").lines
+    assert extract.capacitor_only_nodes(lines, []) == []
+    assert extract.capacitor_only_nodes(lines + ["C2 LOOSE BULK 1f"], []) == ["LOOSE"]
+    assert extract.capacitor_only_nodes(lines + ["C2 LOOSE BULK 1f"], ["LOOSE"]) == []
+    assert extract.capacitor_only_nodes(lines + ["C2 LOOSE BULK 1f", "R1 LOOSE BULK 1k"], []) == []
+
+
+# RESISTOR BODIES AND JUNCTIONS
+
+def body_case(ext=None, netlist=None):
+    extraction = extract.parse_extraction(BODY_EXT.read_text() if ext is None else ext, BODY_EXT)
+    return extract.read_netlist(BODY_NETLIST.read_text() if netlist is None else netlist, CELL), extraction
+
+
+def femtofarads(netlist, first, second):
+    return netlist.capacitance.get(frozenset((first, second)), 0.0) * 1e15
+
+
+def test_extraction_file_reads():
+    _, extraction = body_case()
+    assert extraction.unit == pytest.approx(5e-9)
+    assert extraction.names["sg13_lv_nmos"] == {"l": "l", "w": "w", "a1": "as", "p1": "ps", "a2": "ad", "p2": "pd"}
+    resistor, dummy, device = extraction.devices
+    assert (resistor.line, resistor.kind, resistor.model, resistor.substrate) == (19, "rsubckt", "rppd", "VSS")
+    assert resistor.parameters == {"w": "400", "l": "178"}
+    assert resistor.terminals == (extract.Terminal(BODY), extract.Terminal("B1", 34400, 972),
+                                  extract.Terminal("A2", 34400, 972))
+    assert dummy.terminals[1] == extract.Terminal("VSS")
+    assert device.terminals[2] == extract.Terminal("D1", 19000, 576)
+
+
+def test_resistor_body_folds_onto_its_ends():
+    netlist, extraction = body_case()
+    folded = extract.fold_resistor_bodies(netlist, extraction)
+    assert BODY not in folded.nets
+    assert femtofarads(folded, "B1", "D1") == pytest.approx(0.2)   # to a third net, half to each end
+    assert femtofarads(folded, "A2", "D1") == pytest.approx(0.2)
+    assert femtofarads(folded, "A2", "B1") == pytest.approx(5.05)  # to one end, the other end's half
+    assert femtofarads(folded, "B1", "VSS") == pytest.approx(15)   # to bn, dropped
+    assert femtofarads(folded, "A2", "VSS") == pytest.approx(15)
+    assert sum(folded.capacitance.values()) * 1e15 == pytest.approx(77.45)
+    assert [line for line in folded.lines if line[0] != "C"] == [line for line in netlist.lines if line[0] != "C"]
+
+
+def test_resistor_body_reached_by_an_element_stays():
+    netlist, extraction = body_case(netlist=BODY_NETLIST.read_text().replace(
+        "C0 ", f"X9 {BODY} VSS cap_cmim l=7u w=7u\nC0 "))
+    folded = extract.fold_resistor_bodies(netlist, extraction)
+    assert folded.capacitance == netlist.capacitance
+
+
+def test_terminal_without_diffusion_gets_no_junction():
+    netlist, extraction = body_case()
+    checked = extract.check_devices(netlist, extraction)
+    lines = {line.split()[0]: line for line in checked.lines}
+    assert lines["X1"] == "X1 VSS VSS VSS VSS sg13_lv_nmos ad=0.475p pd=2.88u as=0 ps=0 w=2.5u l=0.13u"
+    unchanged = [line for line in netlist.lines if line.split()[0] in ("X0", "X2")]
+    assert [lines["X0"], lines["X2"]] == unchanged
+
+
+@pytest.mark.parametrize("area, fits", [(19018, True), (19020, False)])
+def test_written_junction_within_a_thousandth_fits(area, fits):
+    """Magic writes areas to four or more digits, so 0.475p fits 19018 units and not 19020."""
+    netlist, extraction = body_case(BODY_EXT.read_text().replace('"D1" 500 19000,576', f'"D1" 500 {area},576'))
+    if fits:
+        assert extract.check_devices(netlist, extraction).lines[2] == netlist.lines[2]
+    else:
+        with pytest.raises(extract.ExtractError, match="no line for the sg13_lv_nmos on line 21"):
+            extract.check_devices(netlist, extraction)
+
+
+PAIRING_EXT = """scale 1000 1 0.5
+parameters sg13_lv_nmos l=l w=w a1=as p1=ps a2=ad p2=pd
+device msubckt sg13_lv_nmos 600 -250 601 -249 l=26 w=500 "VSS" "G" 52 0 "VSS" 500 19000,576 "VSS" 0 0
+device msubckt sg13_lv_nmos 700 -250 701 -249 l=26 w=500 "VSS" "G" 52 0 "VSS" 0 0 "VSS" 500 34000,1136
+"""
+PAIRING_LINES = ["X0 VSS G VSS VSS sg13_lv_nmos ad=0.85p pd=5.68u as=0.475p ps=2.88u w=2.5u l=0.13u",
+                 "X1 VSS G VSS VSS sg13_lv_nmos ad=0.4p pd=2u as=0.475p ps=2.88u w=2.5u l=0.13u"]
+
+
+@pytest.mark.parametrize("devices", ["in order", "reversed"])
+@pytest.mark.parametrize("lines", ["in order", "reversed"])
+def test_devices_pair_with_lines_in_either_order(devices, lines):
+    """X0 fits both devices and X1 only the first, so the first must take X1."""
+    ext = PAIRING_EXT.splitlines()
+    if devices == "reversed":
+        ext[2:] = ext[:1:-1]
+    calls = PAIRING_LINES if lines == "in order" else PAIRING_LINES[::-1]
+    netlist = extract.read_netlist(".subckt c\n" + "\n".join(calls) + "\n.ends\n", "c")
+    checked = extract.check_devices(netlist, extract.parse_extraction("\n".join(ext), "c.ext"))
+    assert sorted(checked.lines) == [
+        "X0 VSS G VSS VSS sg13_lv_nmos ad=0.85p pd=5.68u as=0 ps=0 w=2.5u l=0.13u",
+        "X1 VSS G VSS VSS sg13_lv_nmos ad=0 pd=0 as=0.475p ps=2.88u w=2.5u l=0.13u"]
+
+
+@pytest.mark.parametrize("ext, netlist, words", [
+    (lambda text: text.replace('"A2" 400 34400,972', '"B2" 400 34400,972'), None,
+     ["no line for the rppd on line 19"]),
+    (lambda text: text.replace(' l=26 w=500 "VSS" "A1"', ' l=26 w=520 "VSS" "A1"'), None,
+     ["no line for the sg13_lv_nmos on line 21"]),
+    (lambda text: "\n".join(line for line in text.splitlines() if "cap_cmim" not in line),
+     lambda text: text.replace("C0 ", "X9 D1 VSS cap_cmim l=7u w=7u\nC0 "), ["X9 (cap_cmim)", "no device of"]),
+    (None, lambda text: text.replace("X0 B1 A2 VSS rppd l=0.89u w=2u\n", ""), ["no line for the rppd on line 19"]),
+])
+def test_devices_that_disagree_fail(ext, netlist, words):
+    ext_text = BODY_EXT.read_text()
+    netlist_text = BODY_NETLIST.read_text()
+    netlist, extraction = body_case(ext(ext_text) if ext else ext_text,
+                                    netlist(netlist_text) if netlist else netlist_text)
+    with pytest.raises(extract.ExtractError) as error:
+        extract.check_devices(netlist, extraction)
+    message = str(error.value)
+    assert len(message.splitlines()) == 1
+    for word in words:
+        assert word in message, message
+
+
+DEVICE_LINE = ('device rsubckt rppd 100 200 101 201 w=400 l=178 "VSS" "a_100_200#" 0 0 '
+               '"B1" 400 34400,972 "A2" 400 34400,972')
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (' "A2" 400 34400,972', ' "A2" 400', ["line 19", "garbled device line"]),
+    (' "B1" 400', ' B1 400', ["line 19", "garbled device line"]),
+    (' "B1" 400', ' "B1" 4x0', ["line 19", "garbled device line"]),
+    ("rppd 100 200 101 201", "rppd 100 200 101", ["line 19", "garbled device line"]),
+    (' "VSS" "a_100_200#" 0 0 "B1" 400 34400,972 "A2" 400 34400,972', "", ["line 19", "garbled device line"]),
+    ("scale 1000 1 0.5", "scale 1000 1", ["line 5", "garbled scale line"]),
+    ("scale 1000 1 0.5", "", ["no scale line"]),
+    ("parameters rppd w=w l=l", "parameters rppd w=w l", ["line 8", "garbled parameters line"]),
+])
+def test_garbled_extraction_file_fails(old, new, words):
+    text = BODY_EXT.read_text()
+    assert old in text
+    with pytest.raises(extract.ExtractError) as error:
+        extract.parse_extraction(text.replace(old, new, 1), BODY_EXT)
+    message = str(error.value)
+    assert len(message.splitlines()) == 1 and "resistor_body.ext" in message
+    for word in words:
+        assert word in message, message
+
+
+def test_missing_extraction_file_fails(tmp_path):
+    with pytest.raises(extract.ExtractError, match="Magic wrote no extraction file .*absent.ext"):
+        extract.read_extraction(tmp_path / "absent.ext")
+
+
+def magic_writing(tmp_path, netlist, ext):
+    """A stand-in for Magic that leaves the given netlist and .ext in its work folder."""
+    case = tmp_path / "case"
+    case.mkdir()
+    (case / "magic.spice").write_text(netlist)
+    commands = [f'cp "{case / "magic.spice"}" "$ROBLEN_NETLIST"']
+    if ext is not None:
+        (case / "magic.ext").write_text(ext)
+        commands.append(f'cp "{case / "magic.ext"}" "$ROBLEN_CELL.ext"')
+    commands.append("echo ROBLEN DONE")
+    folder = fake_magic(tmp_path / "bin", "\n".join(commands))
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def test_resistor_body_case_through_roblen_extract(layouts, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", magic_writing(tmp_path, BODY_NETLIST.read_text(), BODY_EXT.read_text()))
+    code, out = run(tmp_path, layouts["pair"])
+    assert code == 0
+    netlist = extract.read_netlist(out.read_text(), CELL)
+    assert BODY not in netlist.nets
+    assert femtofarads(netlist, "B1", "D1") == pytest.approx(0.2)
+    assert "X1 VSS VSS VSS VSS sg13_lv_nmos ad=0.475p pd=2.88u as=0 ps=0 w=2.5u l=0.13u" in netlist.lines
+
+
+@pytest.mark.parametrize("ext, netlist, words", [
+    (None, lambda text: text.replace("C0 ", "C9 a_5_5# VSS 0.2f\nC0 "),
+     ["node a_5_5# of hairpin_pair", "only by capacitors"]),
+    (lambda text: text.replace('"A2" 400 34400,972', '"A2" 400'), None,
+     ["hairpin_pair.ext, line 19", "garbled device line"]),
+    (lambda text: text.replace(DEVICE_LINE + "\n", ""), None, ["X0 (rppd)", "is no device of"]),
+    (lambda text: "\n".join(line for line in text.splitlines() if " 600 -250 " not in line), None,
+     ["X1 (sg13_lv_nmos)", "matches no device line"]),
+    (lambda text: None, None, ["Magic wrote no extraction file", "hairpin_pair.ext"]),
+])
+def test_extraction_that_cannot_be_settled_fails(layouts, tmp_path, capsys, monkeypatch, ext, netlist, words):
+    ext_text = BODY_EXT.read_text()
+    netlist_text = BODY_NETLIST.read_text()
+    magic = magic_writing(tmp_path, netlist(netlist_text) if netlist else netlist_text,
+                          ext(ext_text) if ext else ext_text)
+    monkeypatch.setenv("PATH", magic)
+    assert_fails(capsys, run(tmp_path, layouts["pair"]), *words)
+
+
+# OPERATING POINT OF A CASCADE
+CASCADE = """* six extracted lcsection sections in cascade, operating point
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param rsh_tm2=0.011
+.include {model}
+.include {netlist}
+{sections}
+vvddc vddc 0 dc 1.2
+vvg vg 0 dc 0.6
+rfeed_p vg n6p 1meg
+rfeed_n vg n6n 1meg
+.options gminsteps=0 srcsteps=0
+.control
+set num_threads=1
+op
+print v(n0p) v(n3n) v(x1.dp)
+.endc
+.end
+"""
+
+
+def test_six_extracted_sections_find_their_operating_point_unaided(drawn, tmp_path):
+    import shutil
+    import subprocess
+
+    folder = drawn("lcsection")
+    sections = "\n".join(f"x{index} n{index - 1}p n{index - 1}n n{index}p n{index}n vddc 0 lcsection"
+                         for index in range(1, 7))
+    deck = tmp_path / "cascade.sp"
+    deck.write_text(CASCADE.format(model=MODEL, netlist=folder / "cut.spice", sections=sections))
+    shutil.copy(kit.check(kit.NAME) / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300, env=dict(os.environ, PDK=kit.NAME))
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    for sign in ("singular matrix", "stepping", "no convergence", "failed"):
+        assert sign not in output.lower(), output
+    voltages = {name.strip(): float(value) for name, value in
+                (line.split("=") for line in output.splitlines() if line.strip().startswith("v("))}
+    assert voltages["v(n0p)"] == pytest.approx(0.6, abs=1e-3)
+    assert voltages["v(n3n)"] == pytest.approx(0.6, abs=1e-3)
+    assert 0.9 < voltages["v(x1.dp)"] < 1.2
