@@ -15,6 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit, spice, units
+from . import layout as drawing
 
 SCRIPT = Path(__file__).parent / "magic" / "extract.tcl"
 MAGIC_TIMEOUT_S = 600
@@ -167,17 +168,10 @@ def prepare(gds, cell, windings, out, cut=True):
     that the cut copy's capacitance is compared with.
     """
     gds = Path(gds)
-    if not gds.is_file():
-        raise ExtractError(f"GDS {gds} does not exist")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ExtractError(f"GDS {gds} is not a readable layout: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        names = sorted(item.name for item in layout.top_cells())
-        raise ExtractError(f"GDS {gds} has no cell {cell} (top cells: {', '.join(names) or 'none'})")
+        layout, top = drawing.read_cell(gds, cell)
+    except drawing.LayoutError as error:
+        raise ExtractError(str(error)) from None
     top.flatten(-1, True)
 
     metal_layers = [layout.layer(*pair) for pair in TOPMETAL2]

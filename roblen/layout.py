@@ -1,6 +1,7 @@
 """Layout helpers on top of klayout.db, in micrometres on the 5 nm grid."""
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -138,6 +139,27 @@ def merge_layers(cell):
 def bbox_um(cell):
     box_dbu = cell.bbox()
     return (box_dbu.left * DBU, box_dbu.bottom * DBU, box_dbu.right * DBU, box_dbu.top * DBU)
+
+
+class LayoutError(RuntimeError):
+    """A GDS file is missing or garbled, or lacks the cell asked for."""
+
+
+def read_cell(path, name):
+    """Reads a GDS file and returns its layout and the cell called name."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"GDS {path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"GDS {path} is not a readable layout: {str(error).splitlines()[0]}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        names = sorted(each.name for each in layout.each_cell())
+        raise LayoutError(f"GDS {path} has no cell {name} (cells: {', '.join(names) or 'none'})")
+    return layout, cell
 
 
 def write(layout, path):

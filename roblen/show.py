@@ -8,6 +8,7 @@ import zlib
 from pathlib import Path
 
 from . import kit
+from . import layout as drawing
 
 SIZE_LIMITS = (64, 8000)  # pixels, each side
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
@@ -61,17 +62,10 @@ def check_output(path):
 
 
 def load_cell(gds, cell):
-    import klayout.db as db
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ShowError(f"{gds} is not a layout: {str(error).splitlines()[0]}") from None
-
-    found = layout.cell(cell)
-    if found is None:
-        names = sorted(each.name for each in layout.each_cell())
-        raise ShowError(f"{gds} holds no cell named {cell!r}, only {', '.join(names) or 'nothing'}")
+        _, found = drawing.read_cell(gds, cell)
+    except drawing.LayoutError as error:
+        raise ShowError(str(error)) from None
     if found.bbox().empty():
         raise ShowError(f"cell {cell} in {gds} is empty, so there is nothing to draw")
     return found.cell_index()

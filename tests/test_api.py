@@ -104,7 +104,7 @@ def test_pins_from_a_built_gds(tmp_path):
 
 
 def test_pins_of_a_missing_gds_fail(tmp_path):
-    with pytest.raises(CellError, match="does not exist; roblen build writes it"):
+    with pytest.raises(CellError, match="guardring.gds does not exist"):
         GuardRing().pins(tmp_path / "guardring.gds")
 
 
@@ -118,7 +118,7 @@ def test_pins_of_a_garbled_gds_fail(tmp_path, content):
 
 def test_pins_of_a_gds_without_the_cell_fail(tmp_path):
     GuardRing(name="other").gds(str(tmp_path / "other.gds"))
-    with pytest.raises(CellError, match="holds no cell guardring"):
+    with pytest.raises(CellError, match="has no cell guardring"):
         GuardRing().pins(tmp_path / "other.gds")
 
 

@@ -164,13 +164,13 @@ def test_garbled_gds_is_refused(build_copy, tmp_path, capfd, garble):
     whole = gds.read_bytes()
     gds.write_bytes({"text": b"not a layout\n", "empty": b"", "truncated": whole[:300]}[garble])
     line = refused(capfd, ["guardring", "-o", str(tmp_path / "out.png"), "--build", str(build_copy)], tmp_path)
-    assert "guardring.gds is not a layout" in line
+    assert "guardring.gds is not a readable layout" in line
 
 
 def test_gds_without_the_cell_is_refused(build_copy, tmp_path, capfd):
     write_gds(build_copy / "gds" / "guardring.gds", "other")
     line = refused(capfd, ["guardring", "-o", str(tmp_path / "out.png"), "--build", str(build_copy)], tmp_path)
-    assert "holds no cell named 'guardring', only other" in line
+    assert "has no cell guardring (cells: other)" in line
 
 
 def test_empty_cell_is_refused(build_copy, tmp_path, capfd):

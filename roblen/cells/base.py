@@ -132,16 +132,9 @@ class Primitive:
 
 
 def _read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise CellError(f"GDS {path} does not exist; roblen build writes it")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CellError(f"GDS {path} is not a readable layout: {str(error).splitlines()[0]}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise CellError(f"GDS {path} holds no cell {name}")
+        layout, cell = drawing.read_cell(path, name)
+    except drawing.LayoutError as error:
+        raise CellError(str(error)) from None
     cell.roblen_layout = layout
     return cell
