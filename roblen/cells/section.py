@@ -1,6 +1,6 @@
 """One differential pi-section of the loss-compensation line, P side above the axis and N side mirrored below."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import klayout.db as db
 
@@ -65,9 +65,7 @@ class LcSection(Primitive):
         check_name(self.name)
         if not isinstance(self.drain_reversed, bool):
             raise CellError(f"drain_reversed = {self.drain_reversed!r}: True or False")
-        given = {field: getattr(self, field) for field in FIELDS_OF_PART["pair_device"]["w"]
-                 + ("l_device", "rt_ohm", "winding_width", "winding_length", "winding_span", "winding_gap",
-                    "rt_width", "ct_side")}
+        given = {field.name: getattr(self, field.name) for field in fields(self)}
         object.__setattr__(self, "fingers", units.count("fingers", self.fingers, maximum=kit.MAX_NG_NMOS))
         object.__setattr__(self, "w_device", units.length("w_device", self.w_device, minimum=2 * kit.MIN_W_NMOS))
         object.__setattr__(self, "l_device", units.length("l_device", self.l_device, minimum=kit.MIN_L_NMOS,
@@ -80,17 +78,17 @@ class LcSection(Primitive):
             object.__setattr__(self, field, units.length(field, getattr(self, field), minimum, maximum))
 
         # the parts check the limits that depend on more than one field, and a refusal names our own fields
-        for part, fields in FIELDS_OF_PART.items():
+        for part, behind in FIELDS_OF_PART.items():
             try:
                 getattr(self, part)
             except (units.UnitError, CellError) as error:
-                raise self._blame(part, fields, given, error) from None
+                raise self._blame(part, behind, given, error) from None
 
-    def _blame(self, part, fields, given, error):
+    def _blame(self, part, behind, given, error):
         """The refusal of a part, reworded to name the section's own fields and their values as given."""
         named = []
         for inner in error.fields:
-            named += [field for field in fields.get(inner, ()) if field not in named]
+            named += [field for field in behind.get(inner, ()) if field not in named]
         what = f"its {part.replace('_', ' ')} cannot be drawn"
         if not named:
             return CellError(f"{self.name}: {what} ({error})")
