@@ -87,8 +87,11 @@ def simulate(deck_path, run_dir):
     output = result.stdout + result.stderr
     log_path.write_text(output)
 
-    # ngspice exits 0 after a fatal error in a .control run, so the log is searched too.
-    errors = [line.strip() for line in output.splitlines() if re.search(r"error|aborted", line, re.IGNORECASE)]
+    # ngspice exits 0 after a fatal error in a .control run, so the log is searched too. A singular
+    # matrix means a node that only capacitors reach, and the operating point that a failed stepping
+    # falls back to cannot be trusted, so both fail the run.
+    errors = [line.strip() for line in output.splitlines()
+              if re.search(r"error|aborted|singular matrix|stepping failed", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
         raise BenchError(f"ngspice failed on {deck_path.name} ({shown}); see {log_path}")

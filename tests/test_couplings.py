@@ -351,6 +351,13 @@ def test_bench_with_kit_devices_sees_sign(tmp_path):
     assert reversed_["coupling_delta_db"] < -0.01
 
 
+def test_bench_refuses_a_node_that_only_capacitors_reach(tmp_path):
+    result, figures = run_bench(tmp_path, CASES / "ladder_floating.spice", CASES / "ladder.json")
+    assert result.returncode != 0
+    assert "singular matrix" in result.stderr and "float" in result.stderr.lower()
+    assert not figures
+
+
 def test_bench_refuses_unmatched_table(tmp_path):
     result, figures = run_bench(tmp_path, CASES / "ladder.spice", CASES / "lcsection.json")
     assert result.returncode != 0
