@@ -60,7 +60,7 @@ The line ports are the TopMetal2 leads below the IND regions, the two large VSS 
 
 A winding is a one-turn TopMetal2 loop in its own IND region, drawn to the custom-inductor rule of the Layout Rules (section 6.12), so that the kit's LVS deck extracts it as an inductor2 and measures its w, s and d. The outer bar overhangs the arms by 1 um, because the deck measures d = 0 on a loop whose leads sit flush with its sides. The schematic line carries the inductance and resistance as lval and rval, not l and r, because signoff compares an instance's l as a device length. models/inductor.spice holds the series L and a resistance that follows the corner's rsh_tm2 and 3800 ppm/K, and no capacitance.
 
-signoff cannot extract a cell with windings, so `roblen extract` writes its netlist. Magic extracts a copy of the layout in which every winding is cut at its middle, so each half's capacitance lands on its own end node, and the inductor2 instance is inserted between the two ends. Magic extracts the body of each rppd as a node that only capacitors reach, so `roblen extract` moves the body's capacitance to other nets half and half onto the resistor's two ends, and drops its capacitance to the substrate terminal, which the kit's rppd model already holds. It also sets to zero the junction area and perimeter of any MOS terminal to which Magic gave no diffusion of its own. ext2spice would otherwise hand such a terminal the whole Metal1 area of its net, about 49 650 um2 of VSS on a dummy of lcsection. Any other node that only capacitors reach stops the extraction. With these corrections six extracted sections in cascade find their operating point without a shunt resistance or gmin stepping. The coupling between windings is not in any netlist that signoff compares. `roblen build` writes a coupling table per cell (couplings/), with every pair whose |k| exceeds 0.01, and the benches add K lines at the top of the deck, matched to the windings by their nets.
+signoff cannot extract a cell with windings, so `roblen extract` writes its netlist. Magic extracts a copy of the layout in which every winding is cut at its middle, so each half's capacitance lands on its own end node, and the inductor2 instance is inserted between the two ends. Magic extracts the body of each rppd as a node that only capacitors reach, so `roblen extract` moves the body's capacitance to other nets half and half onto the resistor's two ends, and drops its capacitance to the substrate terminal, which the kit's rppd model already holds. It also sets to zero the junction area and perimeter of any MOS terminal to which Magic gave no diffusion of its own. ext2spice would otherwise hand such a terminal the whole Metal1 area of its net, about 49 650 um2 of VSS on a dummy of lcsection. Any other node that only capacitors reach stops the extraction. With these corrections six extracted sections in cascade find their operating point without a shunt resistance or gmin stepping, which a test of the extraction holds. The coupling between windings is not in any netlist that signoff compares. `roblen build` writes a coupling table per cell (couplings/), with every pair whose |k| exceeds 0.01, and the benches add K lines at the top of the deck, matched to the windings by their nets.
 
 ## Set-up on a fresh machine
 
