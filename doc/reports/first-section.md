@@ -24,26 +24,30 @@ The kit's LVS deck measured every winding as the generator predicts (w, s and d)
 
 The lcsection netlist from `roblen extract` holds 30 kit devices (the dummies included), the four inserted inductor2 instances and 28 capacitors. Each line node carries about 32 to 41 fF of wiring capacitance to VSS besides its trim capacitor, and Lm and Ls of one side see 10.8 fF between them.
 
+That netlist also held each rppd's body as a node that only capacitors reached (0.085 fF to VDDC, 0.105 fF to T and 0.26 fF to VSS), and one shorted dummy carried the whole Metal1 area of VSS as its source junction (about 49 650 um2). `roblen extract` now folds the body's capacitance onto the resistor's ends, drops its capacitance to the substrate terminal that the kit's model already holds, and zeroes a junction to which Magic gave no diffusion of its own. After that mend (`bash .ci/run` on a clean clone of commit 26f0ab5) lcsection holds the same devices and 24 capacitors, two of them the folded 0.095 fF from each T to VDDC, and signoff's pex reads 337.9 fF of wiring where the first run read 338.6 fF.
+
 ## Coupling in the simulation
 
 The build's coupling table gives k = -0.148 between Lm and Ls of each side, for currents from INP to OUTP and from DP to TP. The pairs across sides stay below the table's 0.01 threshold. The coupling bench drives the P side as a two-port between 50 Ohm ports at a gate bias of 0.6 V, with VDDC at the corner's supply, and prints |S21| at 20 GHz with the table's k and with k = 0.
 
-`signoff sim signoff/dlc6.toml coupling` on commit ef06e72 (extracted netlist, logs in build/signoff/dlc6.sim.coupling/spec/coupling/CORNER/coupling_coupled.log and coupling_uncoupled.log):
+The first runs of the two benches (commits ef06e72 and 1726ead) gave differences of -0.001 to -0.003 dB with the table's k and about -0.06 dB with every k reversed. Those figures are withdrawn. The tt corner of that netlist, run again through `signoff sim` on commit 5350838 with the old netlist put back, reproduces them, and its log shows the operating point came from ngspice's transient fallback after the floating rppd bodies had made the matrix singular and both gmin and source stepping had failed. The bench did not read those warnings then. The bench now fails on a singular matrix or a failed stepping, and the runs below are on the mended netlist, where the operating point converges directly.
+
+`make coupling` after `bash .ci/run` on a clean clone of commit 26f0ab5 (logs in build/signoff/dlc6.sim.coupling/spec/coupling/CORNER/coupling_coupled.log and coupling_uncoupled.log):
 
 | corner | \|S21\| with k (dB) | \|S21\| with k = 0 (dB) | difference (dB) |
 |---|---|---|---|
-| tt | -0.21263 | -0.21121 | -0.00142 |
-| slow_hot | -0.31866 | -0.31762 | -0.00104 |
-| fast_cold | -0.15604 | -0.15441 | -0.00163 |
-| fast_hot | -0.21188 | -0.20924 | -0.00263 |
+| tt | -0.36899 | -0.29231 | -0.07667 |
+| slow_hot | -0.45104 | -0.39033 | -0.06071 |
+| fast_cold | -0.34691 | -0.24782 | -0.09909 |
+| fast_hot | -0.42768 | -0.31316 | -0.11452 |
 
-The two figures differ at every corner, so the K lines reach the simulation. The bench coupling_reversed is the same run with every k reversed (`--scale -1`). `signoff sim signoff/dlc6.toml coupling_reversed` on commit 1726ead (logs in build/signoff/dlc6.sim.coupling_reversed/spec/coupling_reversed/CORNER/) gave:
+The two figures differ at every corner, so the K lines reach the simulation. The bench coupling_reversed is the same run with every k reversed (`--scale -1`), from the same `make coupling` (logs in build/signoff/dlc6.sim.coupling_reversed/spec/coupling_reversed/CORNER/):
 
 | corner | \|S21\| with -k (dB) | \|S21\| with k = 0 (dB) | difference (dB) |
 |---|---|---|---|
-| tt | -0.27454 | -0.21121 | -0.06333 |
-| slow_hot | -0.37961 | -0.31762 | -0.06198 |
-| fast_cold | -0.21912 | -0.15441 | -0.06471 |
-| fast_hot | -0.27351 | -0.20924 | -0.06426 |
+| tt | -0.28547 | -0.29231 | +0.00685 |
+| slow_hot | -0.39687 | -0.39033 | -0.00654 |
+| fast_cold | -0.22130 | -0.24782 | +0.02652 |
+| fast_hot | -0.27237 | -0.31316 | +0.04078 |
 
-The drawn sense therefore costs almost nothing at 20 GHz with this first-guess bias, while the reversed sense loses about 0.06 dB per section. Which sense and how much k and gm the line needs is the sizing study's question, not this report's.
+With the operating point right, the drawn sense costs 0.06 to 0.11 dB per section at 20 GHz with this first-guess bias, and the reversed sense moves |S21| by less than 0.05 dB either way. That agrees with the architecture note's finding that the coupling inside a section does not compensate. Which arrangement, sense, k and gm the line needs is the arrangement study's question, not this report's.
