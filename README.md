@@ -41,7 +41,7 @@ A plain number is in SI units, so `DiffPair(w=10)` asks for 10 m and is refused 
 
 ## Ports as drawn
 
-`cell.pins()` reads the cell's own port labels and gives, for each, the metal layer and the centre and size of the metal under it, in metres. It draws the cell, or reads it from a GDS that `roblen build` wrote (`pins("build/gds/lcsection.gds")`). A port with several labels has several entries, and a port without a label on metal is an error. The pins of lcsection in um, as `LcSection().pins()` gives them (tests/test_section.py holds this table to the drawing):
+`cell.pins()` reads the cell's own port labels and gives, for each, the metal layer and the centre and size of the metal under it, in metres. It draws the cell, or reads it from a GDS that `roblen build` wrote (`pins("build/gds/lcsection.gds")`). A port with several labels has several entries, and a port without a label on metal is an error. The pins of lcsection in um, as `LcSection().pins()` gives them (tests/test_api.py holds this table to the drawing):
 
 | port | layer | x | y | width | height |
 |---|---|---|---|---|---|
