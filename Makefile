@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export VIRTUAL_ENV := $(abspath $(VENV))
 EXTRACTED = ind_octagon ind_hairpin ind_pair ind_serpentine lcsection
 
-.PHONY: all setup build extract views test signoff coupling clean
+.PHONY: all setup build extract views test signoff coupling section eye clean
 
 all: build extract
 
@@ -41,10 +41,26 @@ test:
 signoff: build extract
 	signoff run signoff/dlc6.toml
 
-# coupling reaches the simulation, with the table's k and with every k reversed
+# BENCHES
+# the line that the benches hold, until the block is drawn: one section, fed at VG
+LINE ?= lcsection
+VG ?= 0.6
+BENCHES = sp noise startup op eye
+CORES ?= 2
+
+# coupling reaches the simulation: the table's k, k = 0 and every k reversed
 coupling: build extract
-	signoff sim signoff/dlc6.toml coupling
-	signoff sim signoff/dlc6.toml coupling_reversed
+	signoff sim signoff/dlc6.toml coupling --out build/benches/coupling
+
+# every bench of the specification on the line, at every corner
+section: build extract
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/dlc6.toml $$bench -D line=$(LINE) -D vg=$(VG) -j $(CORES) --out build/benches/$$bench || exit 1; \
+	done
+
+# the 2^15-1 eye with VDDC on and off
+eye: build extract
+	signoff sim signoff/dlc6.toml eye_long -D line=$(LINE) -D vg=$(VG) -j $(CORES) --out build/benches/eye_long
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The dlc6 architecture was read before any design work by reviewers who had no part in it, and a probe of ``signoff`` on test cells with custom windings ran beside them. Each finding below has a failing case, the fix, and the test or run that covers it. Where the part is not built yet, the issue that will build it is named instead: the inductance model and sizer (issue 3), the benches (issue 4), and the whole block (a later issue). A second reading of the architecture, later, gave two more cases (C1 and C2 at the end).
+The dlc6 architecture was read before any design work by reviewers who had no part in it, and a probe of ``signoff`` on test cells with custom windings ran beside them. Each finding below has a failing case, the fix, and the test or run that covers it. Where the part is not built yet, the issue that will build it is named instead: the inductance model (issue 9), the arrangement study and the sizer (issue 10), and the whole block (a later issue). A second reading of the architecture, later, gave two more cases (C1 and C2), and a second round of the review, after the first section was measured, gave findings 10 to 16 (both at the end).
 
 Findings of the architecture review
 -----------------------------------
@@ -21,31 +21,31 @@ Findings of the architecture review
      - high
      - At W = 20 um and 0.9 mA (gm 7 mS), L = 0.57 nH and k = 0.25 the pole is at 14 GHz and the zero at 644 GHz, so \|Ac\| falls to 0.57 at 20 GHz. Reaching 1 needs k\ :sup:`2` gm Z0 > 1, which is 80 mS per device at k = 0.5.
      - The sizer reports (7) as the reference's estimate and chooses W, k and Rt from a one-section ngspice sweep.
-     - Issue 3: a CLI test of the nominal ``roblen size`` and the one-section study.
+     - Issue 10: a CLI test of the nominal ``roblen size`` and the study comparing (7) with ngspice.
    * - 2
      - No half-section ends
      - high
      - A bare L at the input and a full C at the output give \|S11\| = \|S22\| = -8.1 dB at 11.2 GHz for fc = 28 GHz (lossless ideal ladder). With C/2 ends the same ladder gives -21 and -13 dB.
      - Pi sections with half the capacitance at each end. LcSection carries a trim capacitor and a half device at each end of its line winding.
-     - The LcSection schematic test (one Ct and one W/2 device per end, per side). The ladder test against the closed form is issue 3, and the sp bench at every corner is issue 4.
+     - The LcSection schematic test (one Ct and one W/2 device per end, per side). tests/test_sp.py: test_ladder_against_closed_form (an ideal four-section ladder with half-section ends against its ABCD cascade) and test_ladder_matched_where_zpi_meets_the_ports (\|Sdd11\| vanishes where Zpi equals the ports' 50 Ohm). The sp bench runs at every corner on one section (doc/reports/benches.md); on the block it comes with the block.
    * - 3
      - Winding capacitance uncounted or counted twice
      - high
      - Magic extracts the winding metal (50 to 70 fF to the shield) and a model with its own capacitance would add it again. 60 fF extra moves fc from 28 to 25 GHz.
      - ``roblen extract`` runs Magic on a copy whose windings are cut at the middle, so each half's capacitance lands on its own end node, and inserts the inductor2 instance between the ends. The inductor model holds L and R only.
-     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. The hold of each node's capacitance to sizing.json within 5 % is issue 3.
+     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. The hold of each node's capacitance to sizing.json within 5 % is issue 10.
    * - 4
      - The extraction and the k hand-off cannot pass signoff
      - high
      - signoff cannot extract a cell with inductors, refuses a K line in any netlist it compares, and ngspice 45 misses the inductors of a K inside a subcircuit.
      - roblen writes its own extracted netlist. The benches add K lines at the top of the deck by flattened name, matched to the windings by their nets.
-     - The first section through ``signoff run`` in CI (drc, lvs and pex of every listed cell), and the coupling bench run in doc/reports/first-section.md, whose \|S21\| differs between the table's k and k = 0.
+     - The first section through ``signoff run`` in CI (drc, lvs and pex of every listed cell), and the coupling bench, whose \|S21\| at 20 GHz differs between the table's k, k = 0 and k reversed or the bench fails (doc/reports/benches.md). tests/test_bench_section.py runs it on an extracted section.
    * - 5
      - The start-up bench never biases the line
      - high
      - With a 2 kOhm feed the DC blocks take 130 ns to 4 us to settle, so the gates sit 9 to 31 mV off at the 5 ns kick.
      - DC blocks start at their operating-point voltage, and the bench fails when any gate is more than 5 mV off at the kick.
-     - Issue 4: the start-up bench on a tank with negative resistance (must fail) and on a damped one (must pass).
+     - tests/test_startup.py: test_growing_tank_fails_the_row and test_damped_tank_passes_the_row (the growing tank's late_pp_mv is above the row's 1 mV, the damped one's below), and test_gate_far_from_its_bias_fails_the_bench (the bench itself exits non-zero above 5 mV at the kick).
    * - 6
      - The opened-line fault cannot fail S21
      - high
@@ -57,19 +57,19 @@ Findings of the architecture review
      - medium
      - An rppd-fed mirror gives 14.0 mW at tt and 19.9 mW at ff, res bcs, 125 C, 1.26 V.
      - The locked corner fast_hot and a tt target of 14 mW at most.
-     - The power row at fast_hot (issue 4 and the block). The corner is in the locked limits today.
+     - The power row at fast_hot, read by the op bench (tests/test_op.py checks power_mw against V times I). The corner is in the locked limits, and the block's figure comes with the block.
    * - 8
      - The W-halved fault may be uncatchable
      - medium
      - With half-section ends and fc = 28 GHz the uncompensated line reaches 21.5 GHz at slow_hot, so halving W keeps the bandwidth above 20 GHz.
      - The sizer prints the slow_hot bandwidth at VDDC = 0 V and at W/2. If it stays above 20 GHz the fault is a listed miss with that analysis. The line is never made lossier.
-     - Issue 3 (the sizer's printout) and the block's fault entry or its listed miss.
+     - Issue 10 (the sizer's printout) and the block's fault entry or its listed miss.
    * - 9
      - k and winding capacitance have no independent check
      - medium
      - A sweep that compares the Greenhouse sum with a model built on the same mutual term would pass a wrong mutual term or sign.
      - k and its sign against a hand calculation on two straight parallel conductors, and the kit's inductor2 and inductor3 estimates as outside references.
-     - tests/test_inductance.py (hand calculation) and tests/test_coupling.py (a reversed winding changes the sign). The kit's PCell estimates are issue 3.
+     - tests/test_inductance.py (hand calculation) and tests/test_coupling.py (a reversed winding changes the sign). The kit's PCell estimates are issue 9.
 
 Cases of the second reading
 ---------------------------
@@ -90,3 +90,43 @@ Cases of the second reading
      - ngspice takes the polarity of K from each inductor's first node, and extraction may list a winding as t(1) d(1).
      - The case holds for any extraction that writes a winding's nets in the other order. The table stores each winding's from and to nets. The bench matches an instance by its nets and reverses k once for each winding listed the other way round.
      - tests/test_couplings.py: an instance with LA and LB swapped simulates the same \|S21\| as the original.
+
+Findings of the second round
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - #
+     - finding
+     - fix
+     - covered by
+   * - 10
+     - The coupling inside a section does not compensate.
+     - The arrangement study chooses placement, winding order and sense on a six-section line with every coupling of the table.
+     - Issue 10. On one section the coupling bench shows the drawn sense losing against the reversed one (tests/test_bench_section.py, doc/reports/benches.md).
+   * - 11
+     - DC resistance alone hides the loss that the compensation exists for.
+     - A skin-effect ladder in the inductor model, checked at 20 GHz against the closed form.
+     - Issue 9.
+   * - 12
+     - A broadside TopMetal1 drain winding cannot pass LVS.
+     - Only edge-coupled TopMetal2 arrangements whose test cell has passed drc and lvs are candidates.
+     - Issue 10.
+   * - 13
+     - VDDC = 0 V is no plain passive reference.
+     - Rank by absolute figures with the drains on, and measure the compensation against the same netlist with every coupling zeroed.
+     - Issue 10. The eye bench reports VDDC on and off as two states (``--vddc both``).
+   * - 14
+     - The one-section coupling proof can pass without the coupling that compensates.
+     - Every bench fails when its count of K lines differs from the table's row count, and the proof is repeated on two abutted sections and on the block.
+     - tests/test_bench_common.py: test_deck_with_one_row_missing_refused and test_write_deck_refuses_a_short_deck. Every bench writes its deck through that check. The proof on two abutted sections is issue 10.
+   * - 15
+     - A 60 s sp budget cannot fit CI.
+     - sp under 5 s, start-up under 3 min and eye under 4 min on the extracted block, and the drains-off eye by make target only.
+     - The run times of one section in doc/reports/benches.md. The block's times come with the block.
+   * - 16
+     - Ls(6) has no next line winding and Lm(1) receives no injection.
+     - A study variant without the last section's drain winding.
+     - Issue 10.

@@ -297,12 +297,36 @@ def run_bench(tmp_path, netlist, table_path, *arguments, kit=False, vdd="1.2"):
 def test_bench_prints_figures(tmp_path):
     result, figures = run_bench(tmp_path, CASES / "ladder.spice", CASES / "ladder.json")
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"s21_20g_db", "s21_20g_k0_db", "coupling_delta_db"}
+    assert set(figures) == {"s21_20g_db", "s21_20g_k0_db", "s21_20g_reversed_db", "coupling_delta_db",
+                            "reversed_delta_db"}
     assert figures["coupling_delta_db"] == pytest.approx(figures["s21_20g_db"] - figures["s21_20g_k0_db"], abs=2e-6)
+    assert figures["reversed_delta_db"] == pytest.approx(
+        figures["s21_20g_reversed_db"] - figures["s21_20g_k0_db"], abs=2e-6)
     assert abs(figures["coupling_delta_db"]) > 0.05
     deck = (tmp_path / "run" / "coupling_coupled.sp").read_text()
     assert "K1 l.xdut.xa.l1 l.xdut.xb.l1 0.3" in deck
     assert "K1 l.xdut.xa.l1 l.xdut.xb.l1 0\n" in (tmp_path / "run" / "coupling_uncoupled.sp").read_text()
+    assert "K1 l.xdut.xa.l1 l.xdut.xb.l1 -0.3" in (tmp_path / "run" / "coupling_reversed.sp").read_text()
+
+
+def test_reversed_run_against_nodal_solution(tmp_path):
+    result, figures = run_bench(tmp_path, CASES / "ladder.spice", CASES / "ladder.json")
+    assert result.returncode == 0, result.stderr
+    assert figures["s21_20g_reversed_db"] == pytest.approx(ladder_s21_db(-0.3), abs=1e-4)
+
+
+@pytest.mark.parametrize("values", [
+    {"coupled": -0.30, "uncoupled": -0.30, "reversed": -0.25},
+    {"coupled": -0.25, "uncoupled": -0.30, "reversed": -0.30},
+    {"coupled": -0.30, "uncoupled": -0.25, "reversed": -0.30 + 0.5e-4},
+])
+def test_two_equal_figures_fail(values):
+    with pytest.raises(coupling.BenchError, match="the same"):
+        coupling.distinct(values)
+
+
+def test_three_figures_just_apart_pass():
+    coupling.distinct({"coupled": -0.3, "uncoupled": -0.3 + 2e-4, "reversed": -0.3 - 2e-4})
 
 
 def ladder_s21_db(k, frequency=20e9):

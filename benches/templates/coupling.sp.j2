@@ -1,19 +1,13 @@
+{% import "parts.j2" as parts with context -%}
 * dlc6 coupling testbench, {{ cell }}, {{ title }}
-.include {{ header }}
-.include {{ netlist }}
+{{ parts.includes() }}
 
-* COUPLING
-{% for line in couplings -%}
-{{ line }}
-{% else -%}
-* no coupled pairs
-{% endfor %}
-* DUT
-xdut {{ pins | join(" ") }} {{ cell }}
+{{ parts.coupling() }}
+{{ parts.instance() }}
 
 * P SIDE TWO-PORT
-* DC blocks of 1 uF and feeds of 1 mH act as ideal from 1 GHz up. Larger values cost
-* about 1e-3 dB at 20 GHz, because the AC matrix becomes badly conditioned.
+* DC blocks of 1 uF act as ideal from 1 GHz up. Larger values cost about 1e-3 dB at 20 GHz,
+* because the AC matrix becomes badly conditioned.
 vsrc src 0 dc 0 ac 1
 rsrc src src_blk 50
 cblk_inp src_blk inp 1u
@@ -26,11 +20,11 @@ rterm_inn term_inn 0 50
 cblk_outn outn term_outn 1u
 rterm_outn term_outn 0 50
 
-* BIAS
-* The line is fed at its output ends only, so no loop of inductors forms at DC.
+{{ parts.feed() }}
+* SUPPLIES
+{% if vg is not none -%}
 vvg vg 0 dc {{ vg }}
-lfeed_p vg outp 1m
-lfeed_n vg outn 1m
+{% endif -%}
 vvddc vddc 0 dc {{ vdd }}
 {% if has_vdd -%}
 vvdd vdd 0 dc {{ vdd }}

@@ -1,0 +1,445 @@
+import itertools
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benchtools import CASES, run_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+COUPLINGS = ROOT / "tests" / "cases" / "couplings"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import eye  # noqa: E402
+from common import BenchError  # noqa: E402
+
+T = eye.BIT_S
+PS = 1e-12
+FIRST = eye.SKIP_BITS
+COUNT = 127
+RC_S = 20e-12           # rc.spice with the bench's 50 Ohm source and load
+
+
+def longest_run(bits, value):
+    return max(len(list(group)) for key, group in itertools.groupby(bits) if key == value)
+
+
+def ramps(bits, rise, fall, delay=0.0, swing=0.2, step=0.25 * PS):
+    """NRZ waveform with linear edges centred on the delayed bit boundaries, rising and falling at their own rates."""
+    times = np.arange(0.0, len(bits) * T + step / 2, step)
+    values = np.full(len(times), swing / 2 if bits[0] else -swing / 2)
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            duration = rise if bits[index] else fall
+            fraction = np.clip((times - index * T - delay + duration / 2) / duration, 0.0, 1.0)
+            values += (swing if bits[index] else -swing) * fraction
+    return times, values
+
+
+def shaped(bits, shape, factors=None, step=0.25 * PS):
+    """Each bit i carries sign * factor * shape(phase) over its own bit time."""
+    times = np.arange(0.0, len(bits) * T + step / 2, step)
+    index = np.minimum((times / T).astype(int), len(bits) - 1)
+    signs = np.where(np.asarray(bits) == 1, 1.0, -1.0)
+    if factors is not None:
+        signs = signs * factors
+    return times, signs[index] * shape(times - index * T)
+
+
+def triangle(peak_phase, height=0.1, slope=2e-3 / PS):
+    return lambda phase: height / 2 - slope * np.abs(phase - peak_phase)
+
+
+STREAM = eye.stream(eye.prbs(7))
+
+
+# PRBS
+
+@pytest.mark.parametrize("order, period, ones, divisors", [
+    (7, 127, 64, []),
+    (15, 32767, 16384, [7, 31, 151, 217, 1057, 4681]),
+])
+def test_prbs_period_ones_and_runs(order, period, ones, divisors):
+    bits = eye.prbs(order)
+    assert len(bits) == period
+    assert sum(bits) == ones
+    assert longest_run(bits + bits, 1) == order
+    assert longest_run(bits + bits, 0) == order - 1
+    for divisor in divisors:
+        assert bits[divisor:] + bits[:divisor] != bits
+
+
+def test_prbs7_repeats_only_after_127():
+    bits = eye.prbs(7)
+    for shift in range(1, 127):
+        assert bits[shift:] + bits[:shift] != bits
+
+
+def test_prbs_starts_from_seed_of_ones():
+    assert eye.prbs(7)[:8] == [1] * 7 + [0]
+    assert eye.prbs(15)[:16] == [1] * 15 + [0]
+
+
+@pytest.mark.parametrize("order", [6, 8, 14, 16, 0])
+def test_other_orders_refused(order):
+    with pytest.raises(BenchError, match=f"PRBS order {order}"):
+        eye.prbs(order)
+
+
+def test_stream_wraps_the_sequence():
+    sequence = eye.prbs(7)
+    bits = eye.stream(sequence, skip=8, tail=6)
+    assert len(bits) == 8 + 127 + 6
+    assert bits[8:135] == sequence
+    assert bits[:8] == sequence[-8:]
+    assert bits[135:] == sequence[:6]
+
+
+# PWL STIMULUS
+
+def test_pwl_starts_at_zero_and_centres_edges():
+    points = eye.pwl_points([1, 1, 0, 1], edge_s=5 * PS, swing_v=0.2)
+    assert points == [(0.0, 0.0), (5 * PS, 0.1), (2 * T - 2.5 * PS, 0.1), (2 * T + 2.5 * PS, -0.1),
+                      (3 * T - 2.5 * PS, -0.1), (3 * T + 2.5 * PS, 0.1), (4 * T, 0.1)]
+
+
+def test_pwl_edge_of_half_a_bit_accepted():
+    points = eye.pwl_points([0, 1, 0, 1, 0], edge_s=T / 2)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+@pytest.mark.parametrize("edge", [T / 2 * (1 + 1e-9), 0.0, -5 * PS])
+def test_pwl_edge_past_its_limits_refused(edge):
+    with pytest.raises(BenchError, match="edge time"):
+        eye.pwl_points([0, 1, 0], edge_s=edge)
+
+
+# WAVEFORM FILE
+
+def write(tmp_path, text):
+    path = tmp_path / "eye_on.txt"
+    path.write_text(text)
+    return path
+
+
+def test_waveform_read():
+    times, values = eye.read_waveform(CASES / "eye_waveform.txt", 3e-12)
+    assert list(times) == [0.0, 1e-12, 2e-12, 3e-12]
+    assert list(values) == [0.0, 0.01, 0.02, 0.03]
+
+
+def test_repeated_time_point_dropped(tmp_path):
+    path = write(tmp_path, "0 0\n1e-12 0.01\n1e-12 0.015\n2e-12 0.02\n")
+    times, values = eye.read_waveform(path, 2e-12)
+    assert list(times) == [0.0, 1e-12, 2e-12]
+    assert list(values) == [0.0, 0.015, 0.02]
+
+
+def test_waveform_that_ends_at_stop_accepted(tmp_path):
+    times, _ = eye.read_waveform(write(tmp_path, "0 0\n1e-12 0.01\n"), 1e-12)
+    assert times[-1] == 1e-12
+
+
+@pytest.mark.parametrize("text, stop, message", [
+    ("0 0\n1e-12 0.01\n", 1e-12 * (1 + 2e-9), "covers 0 to 1e-12 s"),
+    ("1e-13 0\n1e-12 0.01\n", 1e-12, "covers 1e-13"),
+    ("0 0\n2e-12 0.01\n1e-12 0.02\n", 2e-12, "time runs backwards"),
+    ("0 0\n1e-12 abc\n", 1e-12, "cannot parse"),
+    ("0 0\n1e-12 0.01 0.02\n", 1e-12, "line 2 has 3 columns"),
+    ("0 0\n1e-12 nan\n", 1e-12, "not a finite number"),
+    ("0 0\n", 0.0, "fewer than two"),
+    ("", 1e-12, "holds no rows"),
+])
+def test_garbled_waveform_refused(tmp_path, text, stop, message):
+    with pytest.raises(BenchError, match=message):
+        eye.read_waveform(write(tmp_path, text), stop)
+
+
+def test_missing_waveform_refused(tmp_path):
+    with pytest.raises(BenchError, match="ngspice wrote no"):
+        eye.read_waveform(tmp_path / "eye_on.txt", 1e-12)
+
+
+# ALIGNMENT
+
+@pytest.mark.parametrize("delay", [0.0, 30 * PS, 250 * PS, -45 * PS, 395 * PS])
+def test_delay_found(delay):
+    times, values = ramps(STREAM, 20 * PS, 20 * PS, delay)
+    assert eye.line_delay(times, values, STREAM, FIRST, COUNT) == pytest.approx(delay, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("delay", [eye.MAX_DELAY_BITS * T + 5 * PS, -T / 2 - 5 * PS])
+def test_delay_past_the_search_refused(delay):
+    times, values = ramps(STREAM, 20 * PS, 20 * PS, delay)
+    with pytest.raises(BenchError, match="edge of the search"):
+        eye.line_delay(times, values, STREAM, FIRST, COUNT)
+
+
+def test_inverted_output_refused():
+    times, values = ramps(STREAM, 20 * PS, 20 * PS, 30 * PS)
+    with pytest.raises(BenchError, match="does not follow the input"):
+        eye.line_delay(times, -values, STREAM, FIRST, COUNT)
+
+
+def test_dead_output_refused():
+    times, values = ramps(STREAM, 20 * PS, 20 * PS, 30 * PS)
+    with pytest.raises(BenchError, match="does not follow the input"):
+        eye.line_delay(times, 0 * values, STREAM, FIRST, COUNT)
+
+
+def test_run_too_short_for_alignment_refused():
+    times, values = ramps(STREAM[:FIRST + COUNT + 2], 20 * PS, 20 * PS, 30 * PS)
+    with pytest.raises(BenchError, match="before the alignment window"):
+        eye.line_delay(times, values, STREAM, FIRST, COUNT)
+
+
+# RISE TIME
+
+@pytest.mark.parametrize("rise, fall", [(20 * PS, 50 * PS), (50 * PS, 20 * PS)])
+def test_rise_not_fall(rise, fall):
+    times, values = ramps(STREAM, rise, fall, 30 * PS)
+    measured = eye.rise_time(times, values, STREAM, 30 * PS, FIRST, COUNT)
+    assert measured == pytest.approx(0.8 * rise, abs=0.01 * PS)
+    assert abs(measured - 0.8 * fall) > 10 * PS
+
+
+def test_rise_with_delay_from_alignment():
+    times, values = ramps(STREAM, 20 * PS, 50 * PS, 30 * PS)
+    delay = eye.line_delay(times, values, STREAM, FIRST, COUNT)
+    assert eye.rise_time(times, values, STREAM, delay, FIRST, COUNT) == pytest.approx(16 * PS, abs=0.01 * PS)
+
+
+def test_settled_levels():
+    times, values = ramps(STREAM, 20 * PS, 50 * PS, 30 * PS)
+    assert eye.settled_levels(times, values, STREAM, 30 * PS, FIRST, COUNT) == (pytest.approx(0.1), pytest.approx(-0.1))
+
+
+def test_inverted_levels_refused():
+    times, values = ramps(STREAM, 20 * PS, 50 * PS, 30 * PS)
+    with pytest.raises(BenchError, match="not above the zero level"):
+        eye.settled_levels(times, -values, STREAM, 30 * PS, FIRST, COUNT)
+
+
+SHORT_RISES = [1, 1, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1] * 4  # from three zeros to two ones, from one zero to three ones
+
+
+def test_edge_between_settled_runs_counted():
+    bits = [1, 1, 1, 0, 0, 0, 1, 1, 1, 0] * 4
+    times, values = ramps(bits, 20 * PS, 50 * PS)
+    assert eye.rise_time(times, values, bits, 0.0, 3, 30) == pytest.approx(16 * PS, abs=0.01 * PS)
+
+
+def test_edge_one_bit_short_of_settled_refused():
+    times, values = ramps(SHORT_RISES, 20 * PS, 50 * PS)
+    with pytest.raises(BenchError, match="no edge from 3 zeros to 3 ones"):
+        eye.rise_time(times, values, SHORT_RISES, 0.0, 3, 36)
+
+
+def test_no_settled_run_refused():
+    bits = [1, 1, 0, 0] * 10
+    times, values = ramps(bits, 20 * PS, 20 * PS)
+    with pytest.raises(BenchError, match="no run of 3 equal"):
+        eye.rise_time(times, values, bits, 0.0, 3, 30)
+
+
+RAMP_TIMES = np.arange(0.0, 41 * PS, 0.5 * PS)
+RAMP = np.clip((RAMP_TIMES - 10 * PS) / (10 * PS), 0.0, 1.0)
+
+
+def test_edge_time_of_a_ramp():
+    assert eye.edge_time(RAMP_TIMES, RAMP, 0.0, 40 * PS, 0.1, 0.9) == pytest.approx(8 * PS)
+
+
+def test_edge_whose_90_crossing_is_just_inside_accepted():
+    assert eye.edge_time(RAMP_TIMES, RAMP, 0.0, 19.1 * PS, 0.1, 0.9) == pytest.approx(8 * PS)
+
+
+def test_edge_whose_90_crossing_is_just_outside_refused():
+    with pytest.raises(BenchError, match="never reaches its 90 % level"):
+        eye.edge_time(RAMP_TIMES, RAMP, 0.0, 18.9 * PS, 0.1, 0.9)
+
+
+def test_edge_starting_just_below_10_accepted():
+    assert eye.edge_time(RAMP_TIMES, RAMP, 10.9 * PS, 40 * PS, 0.1, 0.9) == pytest.approx(8 * PS)
+
+
+def test_edge_starting_just_above_10_refused():
+    with pytest.raises(BenchError, match="does not start below its 10 % level"):
+        eye.edge_time(RAMP_TIMES, RAMP, 11.1 * PS, 40 * PS, 0.1, 0.9)
+
+
+def test_edge_already_above_90_refused():
+    with pytest.raises(BenchError, match="already above the 90 % level"):
+        eye.edge_time(RAMP_TIMES, RAMP, 25 * PS, 40 * PS, 0.1, 0.9)
+
+
+def test_edge_with_a_false_start_timed_from_its_last_10_crossing():
+    times = np.array([0, 5, 7, 9, 19, 30]) * PS
+    values = np.array([0.0, 0.0, 0.3, 0.0, 1.0, 1.0])
+    assert eye.edge_time(times, values, 0.0, 30 * PS, 0.1, 0.9) == pytest.approx(8 * PS)
+
+
+def test_edge_with_overshoot_timed_to_its_first_90_crossing():
+    times = np.array([0, 10, 20, 22, 24, 40]) * PS
+    values = np.array([0.0, 0.0, 1.0, 1.2, 0.8, 1.0])
+    assert eye.edge_time(times, values, 0.0, 40 * PS, 0.1, 0.9) == pytest.approx(8 * PS)
+
+
+# EYE
+
+def test_eye_of_linear_edges():
+    times, values = ramps(STREAM, 20 * PS, 20 * PS)
+    height, width = eye.eye(times, values, STREAM, 0.0, FIRST, COUNT)
+    assert height == pytest.approx(0.2)
+    assert width == pytest.approx(T, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("peak", [30 * PS, 70 * PS])
+def test_best_phase_early_or_late(peak):
+    times, values = shaped(STREAM, triangle(peak))
+    height, width = eye.eye(times, values, STREAM, 0.0, FIRST, COUNT)
+    assert height == pytest.approx(0.1, abs=1e-6)
+    assert width == pytest.approx(50 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("position", ["first", "last"])
+@pytest.mark.parametrize("label", [1, 0])
+def test_worst_bit_first_or_last(position, label):
+    analysed = [index for index in range(FIRST, FIRST + COUNT) if STREAM[index] == label]
+    factors = np.ones(len(STREAM))
+    factors[analysed[0] if position == "first" else analysed[-1]] = 0.6
+    times, values = shaped(STREAM, triangle(50 * PS), factors)
+    height, width = eye.eye(times, values, STREAM, 0.0, FIRST, COUNT)
+    assert height == pytest.approx(0.08, abs=1e-6)
+    assert width == pytest.approx(50 * PS, abs=0.01 * PS)
+
+
+def test_worst_bit_outside_the_analysed_bits_ignored():
+    factors = np.ones(len(STREAM))
+    factors[FIRST - 1] = factors[FIRST + COUNT] = 0.6
+    times, values = shaped(STREAM, triangle(50 * PS), factors)
+    height, _ = eye.eye(times, values, STREAM, 0.0, FIRST, COUNT)
+    assert height == pytest.approx(0.1, abs=1e-6)
+
+
+def test_eye_just_open():
+    factors = np.ones(len(STREAM))
+    factors[FIRST + STREAM[FIRST:].index(1)] = -0.98
+    times, values = shaped(STREAM, triangle(50 * PS), factors)
+    height, width = eye.eye(times, values, STREAM, 0.0, FIRST, COUNT)
+    assert height == pytest.approx(0.001, abs=1e-6)
+    assert width == pytest.approx(50 * PS, abs=0.01 * PS)
+
+
+def test_eye_just_closed():
+    factors = np.ones(len(STREAM))
+    factors[FIRST + STREAM[FIRST:].index(1)] = -1.02
+    times, values = shaped(STREAM, triangle(50 * PS), factors)
+    height, width = eye.eye(times, values, STREAM, 0.0, FIRST, COUNT)
+    assert height <= 0.0
+    assert width == 0.0
+
+
+def test_eye_inside_the_phase_search_accepted():
+    times, values = ramps(STREAM, 20 * PS, 20 * PS)
+    assert eye.eye(times, values, STREAM, -0.4 * T, FIRST, COUNT)[1] == pytest.approx(T, abs=0.01 * PS)
+
+
+def test_eye_at_the_edge_of_the_phase_search_refused():
+    times, values = ramps(STREAM, 20 * PS, 20 * PS)
+    with pytest.raises(BenchError, match="edge of the phase search"):
+        eye.eye(times, values, STREAM, -0.6 * T, FIRST, COUNT)
+
+
+def test_bits_of_one_kind_refused():
+    bits = [1] * 40
+    times, values = ramps(bits, 20 * PS, 20 * PS)
+    with pytest.raises(BenchError, match="not both ones and zeros"):
+        eye.eye(times, values, bits, 0.0, 3, 30)
+
+
+def test_analyse_reports_every_figure():
+    times, values = ramps(STREAM, 20 * PS, 50 * PS, 30 * PS)
+    figures = eye.analyse(times, values, STREAM, FIRST, COUNT)
+    assert figures["rise_ps"] == pytest.approx(16, abs=0.01)
+    assert figures["eye_height_mv"] == pytest.approx(200, abs=0.01)
+    assert figures["delay_ps"] == pytest.approx(30, abs=8)
+
+
+# BENCH RUNS
+
+def rc_bench(tmp_path, *arguments, netlist=CASES / "rc.spice", table=CASES / "rc.json"):
+    return run_bench(tmp_path, "eye", "rc", netlist, table, "--vg", "0.6", *arguments)
+
+
+def test_rc_rise_is_2_2_rc(tmp_path):
+    # The 5 ps source edge and the 1 ps step keep the figure within 1 % of ln(9) RC.
+    result, figures = rc_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"rise_ps", "eye_height_mv", "eye_width_ps", "delay_ps"}
+    assert figures["rise_ps"] == pytest.approx(math.log(9) * RC_S / PS, rel=0.01)
+    assert figures["rise_ps"] == pytest.approx(2.2 * RC_S / PS, rel=0.01)
+    # settled differential swing: 200 mV open-circuit into 50 / (50 + 50 + 50)
+    assert 0.9 * 200 / 3 < figures["eye_height_mv"] < 200 / 3
+    assert 0 < figures["eye_width_ps"] <= 100
+
+
+def test_drains_off_figures_carry_suffix(tmp_path):
+    result, figures = rc_bench(tmp_path, "--vddc", "off")
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"rise_off_ps", "eye_height_off_mv", "eye_width_off_ps", "delay_off_ps"}
+    assert "vvddc vddc 0 dc 0\n" in (tmp_path / "run" / "eye_off.sp").read_text()
+    assert not (tmp_path / "run" / "eye_on.sp").exists()
+
+
+def test_both_runs_on_a_line_that_ignores_vddc(tmp_path):
+    result, figures = rc_bench(tmp_path, "--vddc", "both")
+    assert result.returncode == 0, result.stderr
+    assert len(figures) == 8
+    for name in ("rise_ps", "eye_height_mv", "eye_width_ps"):
+        base, unit = name.rsplit("_", 1)
+        assert figures[f"{base}_off_{unit}"] == pytest.approx(figures[name], rel=1e-4)
+    assert "vvddc vddc 0 dc 1.2\n" in (tmp_path / "run" / "eye_on.sp").read_text()
+
+
+def test_section_with_kit_devices(tmp_path):
+    result, figures = run_bench(tmp_path, "eye", "lcsection", COUPLINGS / "lcsection_extracted.spice",
+                                COUPLINGS / "lcsection.json", "--vg", "0.6", kit=True)
+    assert result.returncode == 0, result.stderr
+    assert 0 < figures["rise_ps"] < 100 and figures["eye_height_mv"] > 0
+    deck = (tmp_path / "run" / "eye_on.sp").read_text()
+    assert len(re.findall(r"^K\d+ ", deck, re.MULTILINE)) == 3
+
+
+def test_unknown_prbs_order_refused(tmp_path):
+    result, figures = rc_bench(tmp_path, "--prbs", "9")
+    assert result.returncode != 0
+    assert not figures
+
+
+def test_bench_refuses_unmatched_table(tmp_path):
+    result, figures = run_bench(tmp_path, "eye", "lcsection", COUPLINGS / "ladder.spice",
+                                COUPLINGS / "lcsection.json", "--vg", "0.6")
+    assert result.returncode != 0
+    assert "eye bench: winding XLM_P (INP to OUTP) has no inductor2 instance" in result.stderr
+    assert not figures
+
+
+def test_bench_refuses_missing_netlist(tmp_path):
+    result, figures = rc_bench(tmp_path, netlist=tmp_path / "cells.spice")
+    assert result.returncode != 0
+    assert "is missing" in result.stderr
+    assert not figures
+
+
+def test_bench_fails_when_ngspice_fails(tmp_path):
+    # The kit's nfet is not in the header, so ngspice cannot build the circuit.
+    result, figures = run_bench(tmp_path, "eye", "lcsection", COUPLINGS / "lcsection_extracted.spice",
+                                COUPLINGS / "lcsection.json", "--vg", "0.6")
+    assert result.returncode != 0
+    assert "eye bench: ngspice failed on eye_on.sp" in result.stderr
+    assert not figures
