@@ -48,18 +48,20 @@ VG ?= 0.6
 BENCHES = sp noise startup op eye
 CORES ?= 2
 
+# The bench targets read the views that make build extract wrote, and rebuild nothing.
+
 # coupling reaches the simulation: the table's k, k = 0 and every k reversed
-coupling: build extract
+coupling:
 	signoff sim signoff/dlc6.toml coupling --out build/benches/coupling
 
 # every bench of the specification on the line, at every corner
-section: build extract
+section:
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/dlc6.toml $$bench -D line=$(LINE) -D vg=$(VG) -j $(CORES) --out build/benches/$$bench || exit 1; \
 	done
 
 # the 2^15-1 eye with VDDC on and off
-eye: build extract
+eye:
 	signoff sim signoff/dlc6.toml eye_long -D line=$(LINE) -D vg=$(VG) -j $(CORES) --out build/benches/eye_long
 
 clean:

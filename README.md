@@ -2,7 +2,7 @@
 
 roblen is a Python library of typed layout primitives for the IHP SG13G2 1.2 V NMOS devices, and the blocks that we build from them. The first block is dlc6, a differential NMOS-only distributed loss-compensation line with six sections for the front end of an ADC-based wireline receiver. Each section is a pi of a TopMetal2 line winding between two shunt capacitances, which are mostly the gates of common-source sg13_lv_nmos devices. The drains feed a second winding that is magnetically coupled to the line winding, so at high frequency the drain current is coupled back into the line and makes up for its loss. The review of the design, with every finding and the test or run that covers it, is doc/design_review.rst. The first section's sign-off and coupling runs are in doc/reports/first-section.md.
 
-This release holds the primitives and one differential section, LcSection, taken through layout, our own extraction and `signoff`. The block itself is not built yet, so every row of its specification stands open in signoff/pending.
+This release holds the primitives, one differential section, LcSection, taken through layout, our own extraction and `signoff`, and the benches that the specification reads. The block itself is not built yet, so every row of its specification stands open in signoff/pending. The benches run on one section meanwhile, and their figures are in doc/reports/benches.md.
 
 ## Cells
 
@@ -62,9 +62,34 @@ A winding is a one-turn TopMetal2 loop in its own IND region, drawn to the custo
 
 signoff cannot extract a cell with windings, so `roblen extract` writes its netlist. Magic extracts a copy of the layout in which every winding is cut at its middle, so each half's capacitance lands on its own end node, and the inductor2 instance is inserted between the two ends. Magic extracts the body of each rppd as a node that only capacitors reach, so `roblen extract` moves the body's capacitance to other nets half and half onto the resistor's two ends, and drops its capacitance to the substrate terminal, which the kit's rppd model already holds. It also sets to zero the junction area and perimeter of any MOS terminal to which Magic gave no diffusion of its own. ext2spice would otherwise hand such a terminal the whole Metal1 area of its net, about 49 650 um2 of VSS on a dummy of lcsection. Any other node that only capacitors reach stops the extraction. With these corrections six extracted sections in cascade find their operating point without a shunt resistance or gmin stepping, which a test of the extraction holds. The coupling between windings is not in any netlist that signoff compares. `roblen build` writes a coupling table per cell (couplings/), with every pair whose |k| exceeds 0.01, and the benches add K lines at the top of the deck, matched to the windings by their nets.
 
+## Benches
+
+The benches are signoff command benches in benches/. Each writes an ngspice deck from a jinja2 template in benches/templates, includes signoff's corner header and the cell's netlist, and prints its figures as `name = number`. Every deck carries a K line for each pair of the cell's coupling table, at the top of the deck and matched to the windings by their nets, and a deck whose count of K lines differs from the table's count of pairs is refused. A failed ngspice run, a singular matrix, a missing vector or a line that does not parse fails the bench. Each ngspice run uses one thread.
+
+| bench | analysis | figures |
+|---|---|---|
+| sp | `sp` from 0.1 to 60 GHz in 0.1 GHz steps, four single-ended 50 Ohm ports behind 1 uF DC blocks, mixed-mode reduction by scikit-rf and a Touchstone file (sp.s4p) per run | gain_1g_db, bw_ghz, ripple_db, rl_in_15g_db, rl_out_15g_db, rl_in_60g_db, rl_out_60g_db, bw_1db_ghz, conversion_db, sdd21_20g_db |
+| noise | `noise` of v(outp, outn) over a 100 Ohm differential source held at 290 K (dtemp), noiseless load | nf_db at 10 GHz |
+| startup | `op`, then a 20 ns `tran` from 0 V supplies (1 ns ramp) with the DC blocks started at their operating-point voltage, and a 100 mV, 20 ps kick on INP at 5 ns | late_pp_mv, and each gate's offset at the kick (the bench fails above 5 mV) |
+| op | `op` | power_mw, and each supply's share |
+| eye | `tran` of a 10 Gb/s PRBS, 200 mV differential, 5 ps edges, 1 ps step | rise_ps, eye_height_mv, eye_width_ps, delay_ps; `_off` figures with VDDC at 0 V |
+| coupling | `ac` of the P side between 50 Ohm ports, with the table's k, with k = 0 and with every k reversed | s21_20g_db, s21_20g_k0_db, s21_20g_reversed_db; the bench fails unless the three differ |
+
+The benches hold the cell that [vars] line names in signoff/dlc6.toml, the block dlc6 by default. The block biases its own line from VDD (`vg = "block"`). A cell without a mirror, such as lcsection, needs the bench to feed its gate bias through 1 mH feeds at the output ends, so `make section` runs every bench at every corner with `-D line=lcsection -D vg=0.6`. The run times are in doc/reports/benches.md.
+
+Each figure was compared at one point with a result found another way:
+
+| figure | independent result | test |
+|---|---|---|
+| the mixed-mode S-parameters and bandwidth | an ideal four-section ladder with half-section ends, solved by ABCD matrices, and \|Sdd11\| = 0 where Zpi meets the ports | tests/test_sp.py |
+| nf_db | a matched resistive pad, whose noise figure equals its loss at 290 K, and 1 + (L - 1) T / 290 K at 125 C | tests/test_noise.py |
+| late_pp_mv | a tank with a negative conductance grows past 1 mV (its limit cycle by hand within 2 %), a damped one stays below | tests/test_startup.py |
+| power_mw | V times I read from the .op output, and V^2/R by hand | tests/test_op.py |
+| rise_ps | a single-pole RC low-pass, 2.2 RC; a waveform whose rise and fall differ catches a swapped edge | tests/test_eye.py |
+
 ## Set-up on a fresh machine
 
-The main job installs what it needs, builds every view from source, runs the tests and the whole sign-off:
+The main job installs what it needs, builds every view from source, runs the tests and the whole sign-off, and then every bench on one section at every corner (`make section coupling`):
 
     bash .ci/run
 
@@ -92,7 +117,7 @@ The picture of lcsection was drawn with
 
 | tool | version | used for |
 |---|---|---|
-| Python | 3.11 | roblen, with numpy, scipy, scikit-rf, klayout, jinja2 and pytest from PyPI |
+| Python | 3.11 | roblen and the benches, with numpy, scipy, scikit-rf, klayout, jinja2 and pytest from PyPI |
 | KLayout | 0.30 | the kit's PCells (`klayout -zz -r`) and the kit's DRC and LVS decks under signoff |
 | Magic | 8.3 | our own extraction of cells with windings (`roblen extract`) |
 | ngspice | 45 | benches, with the kit's models |
@@ -110,4 +135,6 @@ The picture of lcsection was drawn with
 | extract | writes build/pex/CELL.spice for every cell with windings |
 | test | runs pytest |
 | signoff | runs the whole sign-off |
-| coupling | runs the coupling bench on lcsection at every corner, with the table's k and with every k reversed |
+| coupling | runs the coupling bench on lcsection at every corner, with the table's k, k = 0 and every k reversed |
+| section | runs sp, noise, startup, op and eye on the line at every corner, on the views that build and extract wrote (LINE=lcsection and VG=0.6 until the block is drawn; CORES=2) |
+| eye | runs the 2^15-1 eye with VDDC on and off at every corner, about 27 min a run on one section |
