@@ -1,5 +1,6 @@
 """What every dlc6 bench shares: signoff's environment, the DUT and its bias, K lines and ngspice."""
 
+import argparse
 import math
 import os
 import re
@@ -112,6 +113,23 @@ def spiceinit():
     if not source.is_file():
         raise BenchError(f"the kit's {source} is missing")
     return source.read_text().rstrip("\n") + "\nset num_threads=1\n"
+
+
+def arguments(description):
+    """The command line that every bench takes; a bench adds its own options."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cell")
+    parser.add_argument("--table", help="coupling table (default build/couplings/CELL.json)")
+    parser.add_argument("--vg", default=OWN_BIAS,
+                        help="gate bias of the line in V, or block when the cell biases its own line")
+    return parser
+
+
+def prepare(args, scale=1.0):
+    """The run, the coupling table and its K lines for a bench's parsed arguments."""
+    run = start(args.cell, args.vg)
+    table, lines = couplings(run, Path(args.table or f"build/couplings/{args.cell}.json"), scale)
+    return run, table, lines
 
 
 # DECKS

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Rise time and eye of a dlc6 line under a 10 Gb/s PRBS, with the drains on or off."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -227,19 +226,14 @@ def analyse(times, values, bits, first, count, bit_s=BIT_S):
 # BENCH
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="rise time and eye of the line under a 10 Gb/s PRBS")
-    parser.add_argument("cell")
-    parser.add_argument("--table", help="coupling table (default build/couplings/CELL.json)")
-    parser.add_argument("--vg", default=common.OWN_BIAS,
-                        help="gate bias of the line in V, or block when the cell biases its own line")
+    parser = common.arguments("rise time and eye of the line under a 10 Gb/s PRBS")
     parser.add_argument("--prbs", type=int, choices=sorted(TAPS), default=7, help="PRBS order")
     parser.add_argument("--vddc", choices=("on", "off", "both"), default="on",
                         help="drain supply at VDD, at 0 V (figures with _off), or both runs")
     args = parser.parse_args(argv)
 
     try:
-        run = common.start(args.cell, args.vg)
-        table, lines = common.couplings(run, Path(args.table or f"build/couplings/{args.cell}.json"))
+        run, table, lines = common.prepare(args)
         sequence = prbs(args.prbs)
         bits = stream(sequence)
         stop_s = len(bits) * BIT_S

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Differential noise figure at 10 GHz over a 100 ohm source held at 290 K."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -97,16 +96,11 @@ def check_temperatures(output, log_path, temp):
 # BENCH
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="differential noise figure at 10 GHz, 100 ohm source at 290 K")
-    parser.add_argument("cell")
-    parser.add_argument("--table", help="coupling table (default build/couplings/CELL.json)")
-    parser.add_argument("--vg", default=common.OWN_BIAS, help="block, or the gate bias of the line in V")
+    parser = common.arguments("differential noise figure at 10 GHz, 100 ohm source at 290 K")
     args = parser.parse_args(argv)
 
     try:
-        run = common.start(args.cell, args.vg)
-        table_path = Path(args.table or f"build/couplings/{args.cell}.json")
-        table, lines = common.couplings(run, table_path)
+        run, table, lines = common.prepare(args)
         dtemp = SOURCE_TEMP_C - run.temp
         deck = common.template("noise.sp.j2").render(
             points=POINTS, start_hz=f"{START_HZ:g}", stop_hz=f"{STOP_HZ:g}", dtemp=f"{dtemp:.10g}",

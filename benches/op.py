@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """DC power of a dlc6 line from every supply source of the bench."""
 
-import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import common
 from common import BenchError, figure, simulate
@@ -58,16 +56,11 @@ def total_power(shares):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="DC power of the line from every supply source")
-    parser.add_argument("cell")
-    parser.add_argument("--table", help="coupling table (default build/couplings/CELL.json)")
-    parser.add_argument("--vg", default=common.OWN_BIAS,
-                        help="gate bias of the line in V, or block when the cell biases its own line")
+    parser = common.arguments("DC power of the line from every supply source")
     args = parser.parse_args(argv)
 
     try:
-        run = common.start(args.cell, args.vg)
-        table, lines = common.couplings(run, Path(args.table or f"build/couplings/{args.cell}.json"))
+        run, table, lines = common.prepare(args)
         chosen = supplies(run.has_vdd, run.vg)
         deck = common.template("op.sp.j2").render(supplies=chosen, **common.deck_values(run, lines))
         deck_path = common.write_deck(run, "op.sp", deck, table)

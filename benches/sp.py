@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
@@ -199,15 +198,11 @@ def figures(frequency, mixed):
 # BENCH
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="mixed-mode S-parameters of a line from four 50 Ohm ports")
-    parser.add_argument("cell")
-    parser.add_argument("--table", help="coupling table (default build/couplings/CELL.json)")
-    parser.add_argument("--vg", default=common.OWN_BIAS, help="block, or the gate bias that the bench feeds in V")
+    parser = common.arguments("mixed-mode S-parameters of a line from four 50 Ohm ports")
     args = parser.parse_args(argv)
 
     try:
-        run = common.start(args.cell, args.vg)
-        table, lines = common.couplings(run, Path(args.table or f"build/couplings/{args.cell}.json"))
+        run, table, lines = common.prepare(args)
         deck = common.template("sp.sp.j2").render(
             ports=PORTS, z0=f"{Z0:g}", points=POINTS, start_hz=f"{START_HZ:g}", stop_hz=f"{STOP_HZ:g}",
             data=DATA, vectors=VECTORS, **common.deck_values(run, lines))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Start-up of a dlc6 line: supplies ramped from 0 V, one input kicked, the late output swing."""
 
-import argparse
 import math
 import re
 import sys
@@ -175,16 +174,11 @@ def render(run, lines, chosen, transient, starts=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="late output swing after a supply ramp and a kick into one input")
-    parser.add_argument("cell")
-    parser.add_argument("--table", help="coupling table (default build/couplings/CELL.json)")
-    parser.add_argument("--vg", default=common.OWN_BIAS,
-                        help="gate bias of the line in V, or block when the cell biases its own line")
+    parser = common.arguments("late output swing after a supply ramp and a kick into one input")
     args = parser.parse_args(argv)
 
     try:
-        run = common.start(args.cell, args.vg)
-        table, lines = common.couplings(run, Path(args.table or f"build/couplings/{args.cell}.json"))
+        run, table, lines = common.prepare(args)
         ports = find_subcircuit(run.netlist, run.cell).ports
         chosen = probes(gate_nets(run.netlist, run.cell), ports)
 

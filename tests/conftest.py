@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from roblen import catalog, cli
+from roblen import catalog, cli, coupling
 
 
 @pytest.fixture(scope="session")
@@ -25,3 +25,13 @@ def drawn(tmp_path_factory):
         return built[name]
 
     return build
+
+
+@pytest.fixture(scope="session")
+def extracted_section(drawn):
+    """The extracted netlist of lcsection and its coupling table."""
+    folder = drawn("lcsection")
+    cell = next(cell for cell in catalog.cells() if cell.name == "lcsection")
+    table = folder / "lcsection.couplings.json"
+    coupling.write(table, "lcsection", cell.windings())
+    return folder / "cut.spice", table

@@ -184,3 +184,29 @@ def test_ngspice_failure_in_a_log_fails_the_run(tmp_path):
     with pytest.raises(common.BenchError, match="ngspice failed on bad.sp"):
         common.simulate(deck, tmp_path)
     assert (tmp_path / "bad.log").is_file()
+
+
+# COMMAND LINE
+
+def test_block_bias_and_built_table_by_default():
+    args = common.arguments("bench").parse_args(["dlc6"])
+    assert (args.cell, args.vg, args.table) == ("dlc6", "block", None)
+
+
+def test_prepare_reads_the_built_table_of_the_cell(tmp_path, monkeypatch):
+    netlist = tmp_path / "line.spice"
+    netlist.write_text(LINE)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name, value in (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_DIR", str(tmp_path / "run")),
+                        ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_NETLIST", str(netlist))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(tmp_path)
+    args = common.arguments("bench").parse_args(["line", "--vg", "0.6"])
+    with pytest.raises(CouplingError, match="build/couplings/line.json is missing"):
+        common.prepare(args)
+    (tmp_path / "build" / "couplings").mkdir(parents=True)
+    (tmp_path / "build" / "couplings" / "line.json").write_text(
+        json.dumps({"cell": "line", "windings": [], "pairs": []}))
+    run, table, lines = common.prepare(args)
+    assert (run.vg, run.pins, lines) == (0.6, ("inp", "inn", "outp", "outn", "vddc", "0"), [])

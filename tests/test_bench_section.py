@@ -1,22 +1,10 @@
-import pytest
-
 from benchtools import run_bench
-from roblen import catalog, coupling
 
 
-@pytest.fixture(scope="module")
-def section(drawn):
-    folder = drawn("lcsection")
-    cell = next(cell for cell in catalog.cells() if cell.name == "lcsection")
-    table = folder / "lcsection.couplings.json"
-    coupling.write(table, "lcsection", cell.windings())
-    return folder / "cut.spice", table
-
-
-def test_drawn_sense_of_the_section_costs_against_reversed(section, tmp_path):
+def test_drawn_sense_of_the_section_costs_against_reversed(extracted_section, tmp_path):
     # The in-section coupling of the drawn sense loses to the reversed sense (the term linear in k).
     # k = 0 need not lie between them, because the term in k squared can outweigh it.
-    netlist, table = section
+    netlist, table = extracted_section
     result, figures = run_bench(tmp_path, "coupling", "lcsection", netlist, table, "--vg", "0.6", kit=True)
     assert result.returncode == 0, result.stderr
     assert figures["s21_20g_db"] < figures["s21_20g_reversed_db"] - 1e-3

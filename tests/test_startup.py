@@ -7,7 +7,6 @@ import pytest
 from scipy.optimize import brentq
 
 from benchtools import CASES, run_bench
-from roblen import catalog, coupling
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "tests" / "cases" / "couplings"
@@ -322,17 +321,8 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
 
 # EXTRACTED SECTION
 
-@pytest.fixture(scope="module")
-def section(drawn):
-    folder = drawn("lcsection")
-    drawn_cell = next(entry for entry in catalog.cells() if entry.name == "lcsection")
-    table = folder / "lcsection.couplings.json"
-    coupling.write(table, "lcsection", drawn_cell.windings())
-    return folder / "cut.spice", table
-
-
-def test_extracted_section_starts_biased_and_stays_quiet(section, tmp_path):
-    netlist, table = section
+def test_extracted_section_starts_biased_and_stays_quiet(extracted_section, tmp_path):
+    netlist, table = extracted_section
     result, figures = bench(tmp_path, "lcsection", "--vg", "0.6", kit=True, netlist=netlist, table=table)
     assert result.returncode == 0, result.stderr
     assert {f"offset_{port}_mv" for port in ("inp", "inn", "outp", "outn")} <= set(figures)
