@@ -137,4 +137,4 @@ The picture of lcsection was drawn with
 | signoff | runs the whole sign-off |
 | coupling | runs the coupling bench on lcsection at every corner, with the table's k, k = 0 and every k reversed |
 | section | runs sp, noise, startup, op and eye on the line at every corner, on the views that build and extract wrote (LINE=lcsection and VG=0.6 until the block is drawn; CORES=2) |
-| eye | runs the 2^15-1 eye with VDDC on and off at every corner, about 27 min a run on one section |
+| eye | runs the 2^15-1 eye with VDDC on and off at every corner, about 35 min a run on one section |

@@ -28,6 +28,18 @@ After `bash .ci/run` on a clean clone of commit ee24f02, each bench ran through 
 | eye_height_mv (mV) | | 99.10 | 98.38 | 99.54 | 99.16 |
 | eye_width_ps (ps) | | 100.00 | 100.00 | 100.00 | 100.00 |
 
+The 2^15-1 eye ran by `signoff sim signoff/dlc6.toml eye_long -D line=lcsection -D vg=0.6 -j 4 --out build/benches/eye_long` on the same clean clone (as `make eye` does), with VDDC on and at 0 V:
+
+| figure | tt | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|
+| rise_ps (ps) | 12.585 | 12.864 | 12.356 | 12.386 |
+| eye_height_mv (mV) | 99.07 | 98.35 | 99.51 | 99.13 |
+| eye_width_ps (ps) | 99.99 | 99.99 | 99.99 | 99.99 |
+| rise_off_ps (ps), VDDC at 0 V | 12.587 | 12.858 | 12.348 | 12.308 |
+| eye_height_off_mv (mV), VDDC at 0 V | 99.07 | 98.35 | 99.51 | 99.13 |
+
+One section barely shapes a 10 Gb/s eye, so the long sequence agrees with the 2^7-1 run within 0.03 mV and 0.001 ps, and turning the drains off moves the rise time by 0.08 ps at most.
+
 The sp bench also ran its 40 mismatch samples at tt. Over the samples the bandwidth lies between 31.58 and 31.62 GHz, the ripple between 0.141 and 0.146 dB, the input return loss to 15 GHz between 18.81 and 18.86 dB, and the output return loss between 17.77 and 17.86 dB. The mode conversion is the only figure that mismatch moves much, from 54.7 to 82.1 dB. At the nominal corners the extracted P and N sides differ slightly, which gives 65 to 66 dB.
 
 Every binding row holds for the one section. The flat bandwidth of 29 to 30 GHz misses the stretch row of 35 GHz, and a single section has no ripple of a line to speak of. The return loss to 60 GHz stays between 0.17 and 0.33 dB, so the one section is passive up to 60 GHz with the drains on, but with little margin. The start-up offsets of about 7.5 uV at the kick come from the 1 mH feeds, which carry about 0.3 uA while the supplies ramp, through the 50 Ohm terminations. The power is that of the two drain pairs at VG = 0.6 V, without the block's mirror.
@@ -83,7 +95,7 @@ On the clean clone, with the machine shared by other runs:
 | 2^7-1 eye at four corners, two cores | 26 s |
 | noise, op and coupling at four corners, two cores | 4 to 6 s each |
 
-One sp run on the one-section netlist stays well under its 10 s budget. The block's budgets (sp under 5 s, start-up under 3 min, a 2^7-1 eye under 4 min) can only be measured on the block. The 2^15-1 eye runs by `make eye`, with VDDC on and off.
+One sp run on the one-section netlist stays well under its 10 s budget. The block's budgets (sp under 5 s, start-up under 3 min, a 2^7-1 eye under 4 min) can only be measured on the block. The 2^15-1 eye on one section took 70 min for the four corners on four cores, each corner running VDDC on and then off, about 35 min a run.
 
 ## Not run yet
 
