@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ CASES = ROOT / "tests" / "cases" / "couplings"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import common  # noqa: E402
+from benchtools import run_bench  # noqa: E402
 from couplings import CouplingError  # noqa: E402
 
 
@@ -210,3 +212,37 @@ def test_prepare_reads_the_built_table_of_the_cell(tmp_path, monkeypatch):
         json.dumps({"cell": "line", "windings": [], "pairs": []}))
     run, table, lines = common.prepare(args)
     assert (run.vg, run.pins, lines) == (0.6, ("inp", "inn", "outp", "outn", "vddc", "0"), [])
+
+
+# REFUSALS OF EVERY BENCH
+
+BENCH_DECKS = {"sp": "sp.sp", "noise": "noise.sp", "startup": "startup_op.sp", "op": "op.sp", "eye": "eye_on.sp",
+               "coupling": "coupling_coupled.sp"}
+
+
+@pytest.mark.parametrize("bench", sorted(BENCH_DECKS))
+def test_bench_refuses_an_unmatched_table(tmp_path, bench):
+    result, figures = run_bench(tmp_path, bench, "lcsection", CASES / "ladder.spice", CASES / "lcsection.json",
+                                "--vg", "0.6")
+    assert result.returncode != 0
+    assert f"{bench} bench: winding XLM_P (INP to OUTP) has no inductor2 instance" in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("bench", sorted(BENCH_DECKS))
+def test_bench_refuses_a_missing_netlist(tmp_path, bench):
+    result, figures = run_bench(tmp_path, bench, "lcsection", tmp_path / "cells.spice", CASES / "lcsection.json",
+                                "--vg", "0.6")
+    assert result.returncode != 0
+    assert re.search(rf"{bench} bench: netlist .*cells.spice is missing", result.stderr)
+    assert not figures
+
+
+@pytest.mark.parametrize("bench", sorted(BENCH_DECKS))
+def test_bench_fails_when_ngspice_fails(tmp_path, bench):
+    # The kit's nfet is not in the test header, so ngspice cannot build the circuit.
+    result, figures = run_bench(tmp_path, bench, "lcsection", CASES / "lcsection_extracted.spice",
+                                CASES / "lcsection.json", "--vg", "0.6")
+    assert result.returncode != 0
+    assert f"{bench} bench: ngspice failed on {BENCH_DECKS[bench]}" in result.stderr
+    assert not figures

@@ -419,27 +419,3 @@ def test_unknown_prbs_order_refused(tmp_path):
     result, figures = rc_bench(tmp_path, "--prbs", "9")
     assert result.returncode != 0
     assert not figures
-
-
-def test_bench_refuses_unmatched_table(tmp_path):
-    result, figures = run_bench(tmp_path, "eye", "lcsection", COUPLINGS / "ladder.spice",
-                                COUPLINGS / "lcsection.json", "--vg", "0.6")
-    assert result.returncode != 0
-    assert "eye bench: winding XLM_P (INP to OUTP) has no inductor2 instance" in result.stderr
-    assert not figures
-
-
-def test_bench_refuses_missing_netlist(tmp_path):
-    result, figures = rc_bench(tmp_path, netlist=tmp_path / "cells.spice")
-    assert result.returncode != 0
-    assert "is missing" in result.stderr
-    assert not figures
-
-
-def test_bench_fails_when_ngspice_fails(tmp_path):
-    # The kit's nfet is not in the header, so ngspice cannot build the circuit.
-    result, figures = run_bench(tmp_path, "eye", "lcsection", COUPLINGS / "lcsection_extracted.spice",
-                                COUPLINGS / "lcsection.json", "--vg", "0.6")
-    assert result.returncode != 0
-    assert "eye bench: ngspice failed on eye_on.sp" in result.stderr
-    assert not figures

@@ -232,14 +232,6 @@ def test_header_at_another_temperature_refused(tmp_path, monkeypatch):
     assert not figures
 
 
-def test_unmatched_table_refused(tmp_path):
-    result, figures = run_bench(tmp_path, "noise", "lcsection", COUPLINGS / "ladder.spice",
-                                COUPLINGS / "lcsection.json", "--vg", "0.6")
-    assert result.returncode != 0
-    assert "noise bench: winding XLM_P (INP to OUTP) has no inductor2 instance" in result.stderr
-    assert not figures
-
-
 def test_table_of_another_cell_refused(tmp_path):
     result, figures = run_bench(tmp_path, "noise", "pad", PAD, COUPLINGS / "ladder.json", "--vg", "0.6")
     assert result.returncode != 0
@@ -251,13 +243,6 @@ def test_missing_table_refused(tmp_path):
     result, figures = run_bench(tmp_path, "noise", "pad", PAD, tmp_path / "pad.json", "--vg", "0.6")
     assert result.returncode != 0
     assert "pad.json is missing" in result.stderr
-    assert not figures
-
-
-def test_missing_netlist_refused(tmp_path):
-    result, figures = run_bench(tmp_path, "noise", "pad", tmp_path / "cells.spice", PAD_TABLE, "--vg", "0.6")
-    assert result.returncode != 0
-    assert "noise bench: netlist" in result.stderr and "is missing" in result.stderr
     assert not figures
 
 

@@ -153,31 +153,6 @@ def test_section_with_kit_devices_draws_from_vddc(tmp_path):
     assert len(re.findall(r"^K\d+ ", deck, re.MULTILINE)) == 3
 
 
-def test_bench_refuses_unmatched_table(tmp_path):
-    result, figures = run_bench(tmp_path, "op", "lcsection", COUPLINGS / "ladder.spice", COUPLINGS / "lcsection.json",
-                                "--vg", "0.6")
-    assert result.returncode != 0
-    assert "op bench: winding XLM_P (INP to OUTP) has no inductor2 instance" in result.stderr
-    assert not figures
-
-
-def test_bench_refuses_missing_netlist(tmp_path):
-    result, figures = run_bench(tmp_path, "op", "op_load", tmp_path / "cells.spice", CASES / "op_load.json",
-                                "--vg", "0.6")
-    assert result.returncode != 0
-    assert "is missing" in result.stderr
-    assert not figures
-
-
-def test_bench_fails_when_ngspice_fails(tmp_path):
-    # The kit's nfet is not in the header, so ngspice cannot build the circuit.
-    result, figures = run_bench(tmp_path, "op", "lcsection", COUPLINGS / "lcsection_extracted.spice",
-                                COUPLINGS / "lcsection.json", "--vg", "0.6")
-    assert result.returncode != 0
-    assert "op bench: ngspice failed on op.sp" in result.stderr
-    assert not figures
-
-
 def test_bench_refuses_node_that_only_capacitors_reach(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((CASES / "op_load.spice").read_text().replace("R2 INP OUTP 10\n", ""))

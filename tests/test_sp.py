@@ -515,20 +515,6 @@ def test_bench_on_extracted_section_with_kit(tmp_path):
 
 # REFUSALS
 
-def test_bench_refuses_unmatched_winding(tmp_path):
-    result, figures = run_bench(tmp_path, "sp", "ladder", LADDER, CASES / "ladder_unmatched.json", "--vg", "0.6")
-    assert result.returncode != 0
-    assert "sp bench: winding XP5 (P3 to P9) has no inductor2 instance" in result.stderr
-    assert not figures
-
-
-def test_bench_refuses_missing_netlist(tmp_path):
-    result, figures = run_bench(tmp_path, "sp", "ladder", tmp_path / "cells.spice", LADDER_TABLE, "--vg", "0.6")
-    assert result.returncode != 0
-    assert re.search(r"sp bench: netlist .*cells.spice is missing", result.stderr)
-    assert not figures
-
-
 def test_bench_fails_when_ngspice_fails(tmp_path):
     result, figures = run_bench(tmp_path, "sp", "ladder", CASES / "sp_unreadable.spice", LADDER_TABLE, "--vg", "0.6")
     assert result.returncode != 0
