@@ -1,25 +1,36 @@
 #!/usr/bin/env python3
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 import skrf
 
 import common
-from common import BenchError, columns, simulate
+from common import BenchError, columns, finite, simulate
 from couplings import CouplingError
 
-# SWEEP
-POINTS = 600  # 0.1 GHz steps, so 1, 15, 20 and 60 GHz are sweep points
-START_HZ = 0.1e9
-STOP_HZ = 60e9
+
+class Sweep(NamedTuple):
+    name: str           # of the deck and of its wrdata file
+    points: int
+    start_hz: float
+    stop_hz: float
+
+
+# SWEEPS
+# The extension runs only for a line whose bandwidths lie past 60 GHz. It is a deck of its own, so
+# the usual run keeps a single sp analysis. Every other figure reads a band that ends at 60 GHz or
+# below, so the extension reaches only the two bandwidths.
+BAND = Sweep("sp", 600, 0.1e9, 60e9)  # 0.1 GHz steps, so 1, 15, 20 and 60 GHz are sweep points
+EXTENSION = Sweep("sp_extension", 600, 60.1e9, 120e9)
 Z0 = 50.0
 
 # PORTS
 PORTS = ("inp", "outp", "inn", "outn")  # ngspice port numbers 1 to 4
 VECTORS = tuple(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
-DATA = "sp.data"
 TOUCHSTONE = "sp"  # scikit-rf adds .s4p
+VDDC_STATES = ("on", "off")
 
 # MIXED MODE
 # scikit-rf pairs neighbouring ports (first with second, third with fourth), so the ports are put in
@@ -46,15 +57,15 @@ MATCH_TOLERANCE = 1e-6  # relative, for finding a band edge among the sweep poin
 
 # READING
 
-def read_sweep(path):
+def read_sweep(path, sweep=BAND):
     """Frequencies and the single-ended S-matrices, ports in ngspice's order, from the wrdata file."""
     path = Path(path)
     rows = np.array(columns(path, 1 + 2 * len(VECTORS)))
     frequency = rows[:, 0]
-    expected = np.linspace(START_HZ, STOP_HZ, POINTS)
-    if len(frequency) != POINTS or not np.allclose(frequency, expected, rtol=1e-9, atol=0.0):
-        raise BenchError(f"{path.name} does not hold the sweep of {POINTS} points from "
-                         f"{START_HZ / 1e9:g} to {STOP_HZ / 1e9:g} GHz")
+    expected = np.linspace(sweep.start_hz, sweep.stop_hz, sweep.points)
+    if len(frequency) != sweep.points or not np.allclose(frequency, expected, rtol=1e-9, atol=0.0):
+        raise BenchError(f"{path.name} does not hold the sweep of {sweep.points} points from "
+                         f"{sweep.start_hz / 1e9:g} to {sweep.stop_hz / 1e9:g} GHz")
     values = rows[:, 1::2] + 1j * rows[:, 2::2]
     return frequency, values.reshape(len(frequency), len(PORTS), len(PORTS))
 
@@ -71,6 +82,10 @@ def mixed_mode(frequency, s):
 
 
 # BANDS
+
+class BeyondSweep(BenchError):
+    """A bandwidth whose edge lies past the last point of the sweep."""
+
 
 def checked(frequency, values):
     frequency = np.asarray(frequency, dtype=float)
@@ -128,8 +143,8 @@ def sdd21_20g_db(frequency, sdd21):
 def bw_ghz(frequency, sdd21):
     """First frequency above 1 GHz at which |Sdd21| is 3 dB below its 1 GHz value.
 
-    A line that stays within 3 dB up to the end of the sweep fails the run, because any figure printed
-    for it would be made up.
+    A line that stays within 3 dB up to the end of the sweep raises BeyondSweep, because any figure
+    printed for it would be made up.
     """
     frequency, sdd21 = checked(frequency, sdd21)
     level = decibels(sdd21)
@@ -138,8 +153,8 @@ def bw_ghz(frequency, sdd21):
     for index in range(start + 1, len(frequency)):
         if level[index] <= target:
             return float(crossing(frequency, level, index, target) / 1e9)
-    raise BenchError(f"|Sdd21| stays within {DROP_DB:g} dB of its {REFERENCE_HZ / 1e9:g} GHz value up to "
-                     f"{frequency[-1] / 1e9:g} GHz, so the bandwidth lies beyond the sweep")
+    raise BeyondSweep(f"|Sdd21| stays within {DROP_DB:g} dB of its {REFERENCE_HZ / 1e9:g} GHz value up to "
+                      f"{frequency[-1] / 1e9:g} GHz, so the bandwidth lies beyond the sweep")
 
 
 def bw_1db_ghz(frequency, sdd21):
@@ -155,8 +170,8 @@ def bw_1db_ghz(frequency, sdd21):
             return float(crossing(frequency, level, index, highest - FLAT_DB) / 1e9)
         highest = max(highest, level[index])
         lowest = min(lowest, level[index])
-    raise BenchError(f"|Sdd21| stays within {FLAT_DB:g} dB from {REFERENCE_HZ / 1e9:g} GHz up to "
-                     f"{frequency[-1] / 1e9:g} GHz, so the flat bandwidth lies beyond the sweep")
+    raise BeyondSweep(f"|Sdd21| stays within {FLAT_DB:g} dB from {REFERENCE_HZ / 1e9:g} GHz up to "
+                      f"{frequency[-1] / 1e9:g} GHz, so the flat bandwidth lies beyond the sweep")
 
 
 def ripple_db(frequency, sdd21):
@@ -197,23 +212,41 @@ def figures(frequency, mixed):
 
 # BENCH
 
+def run_sweep(run, table, lines, vddc, sweep):
+    """Writes and runs the deck of one sweep and returns its frequencies and S-matrices."""
+    data = f"{sweep.name}.data"
+    deck = common.template("sp.sp.j2").render(
+        ports=PORTS, z0=f"{Z0:g}", points=sweep.points, start_hz=f"{sweep.start_hz:g}",
+        stop_hz=f"{sweep.stop_hz:g}", data=data, vectors=VECTORS, vddc=vddc, **common.deck_values(run, lines))
+    deck_path = common.write_deck(run, f"{sweep.name}.sp", deck, table)
+    # a sweep left over from an earlier run in the folder must not be read
+    (run.run_dir / data).unlink(missing_ok=True)
+    simulate(deck_path, run.run_dir)
+    return read_sweep(run.run_dir / data, sweep)
+
+
 def main(argv=None):
     parser = common.arguments("mixed-mode S-parameters of a line from four 50 Ohm ports")
+    parser.add_argument("--scale", default="1", help="factor on every k of the coupling table")
+    parser.add_argument("--vddc", choices=VDDC_STATES, default="on",
+                        help="drain supply at the corner's VDD, or at 0 V for the uncompensated line")
     args = parser.parse_args(argv)
 
     try:
-        run, table, lines = common.prepare(args)
-        deck = common.template("sp.sp.j2").render(
-            ports=PORTS, z0=f"{Z0:g}", points=POINTS, start_hz=f"{START_HZ:g}", stop_hz=f"{STOP_HZ:g}",
-            data=DATA, vectors=VECTORS, **common.deck_values(run, lines))
-        deck_path = common.write_deck(run, "sp.sp", deck, table)
-        # a sweep left over from an earlier run in the folder must not be read
-        (run.run_dir / DATA).unlink(missing_ok=True)
-        simulate(deck_path, run.run_dir)
+        scale = finite(args.scale, "--scale")
+        run, table, lines = common.prepare(args, scale)
+        vddc = f"{run.vdd:g}" if args.vddc == "on" else "0"
 
-        frequency, s = read_sweep(run.run_dir / DATA)
+        frequency, s = run_sweep(run, table, lines, vddc, BAND)
         network(frequency, s).write_touchstone(TOUCHSTONE, dir=run.run_dir)
-        values = figures(frequency, mixed_mode(frequency, s))
+        mixed = mixed_mode(frequency, s)
+        try:
+            values = figures(frequency, mixed)
+        except BeyondSweep:
+            extension_frequency, extension_s = run_sweep(run, table, lines, vddc, EXTENSION)
+            frequency = np.concatenate([frequency, extension_frequency])
+            mixed = np.concatenate([mixed, mixed_mode(extension_frequency, extension_s)])
+            values = figures(frequency, mixed)
         common.print_figures(values)
     except (BenchError, CouplingError) as error:
         print(f"sp bench: {error}", file=sys.stderr)

@@ -14,6 +14,16 @@ def _extract(arguments):
     return extract.main(arguments)
 
 
+def _size(arguments):
+    from . import sizing
+    return sizing.main(arguments)
+
+
+def _study(arguments):
+    from . import study
+    return study.main(arguments)
+
+
 def _show(arguments):
     from . import show
     return show.main(arguments)
@@ -23,6 +33,8 @@ COMMANDS = {
     "build": (_build, "draw every cell and write its GDS, SPICE, LEF, windings and coupling table"),
     "extract": (_extract, "write the extracted netlist of a cell with windings"),
     "show": (_show, "draw a built cell to a PNG with the kit's layer colours"),
+    "size": (_size, "size the line's sections and write sizing.json"),
+    "study": (_study, "run the arrangement study of the six-section line at every corner"),
 }
 
 

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import sys
@@ -16,18 +17,24 @@ CASES = ROOT / "tests" / "cases" / "benches"
 COUPLINGS = ROOT / "tests" / "cases" / "couplings"
 
 sys.path.insert(0, str(ROOT / "benches"))
+import common  # noqa: E402
 import sp  # noqa: E402
 from common import BenchError  # noqa: E402
 
 FREQUENCY = np.linspace(0.1e9, 60e9, 600)
+EXTENSION = np.linspace(60.1e9, 120e9, 600)
+WIDE = np.concatenate([FREQUENCY, EXTENSION])
 LADDER = CASES / "ladder.spice"
 LADDER_TABLE = CASES / "ladder.json"
+WIDE_LADDER = CASES / "ladder_wide.spice"
+WIDE_LADDER_TABLE = CASES / "ladder_wide.json"
 
 # ladder.spice and ladder_unequal.spice, per side and section
 INDUCTANCE = 500e-12
 CAPACITANCE = 200e-15
 UNEQUAL_CAPACITANCE = 240e-15
 ACROSS = 50e-15
+WIDE_SCALE = 0.3  # ladder_wide.spice, on L and C alike
 SECTIONS = 4
 R0 = 50.0
 BLOCK = 1e-6
@@ -120,6 +127,54 @@ def test_bandwidth_beyond_sweep_refused(last):
 
 def test_bandwidth_at_last_point():
     assert sp.bw_ghz(FREQUENCY, flat(at_60=-3.001)) == pytest.approx(59.99997, abs=1e-5)
+
+
+# BANDWIDTH PAST 60 GHZ
+
+def single_pole(drop_db, at_hz):
+    """A single-pole response whose level at at_hz lies drop_db below its 1 GHz value."""
+    def drop(corner):
+        return 10 * np.log10((1 + (at_hz / corner) ** 2) / (1 + (1e9 / corner) ** 2)) - drop_db
+
+    corner = brentq(drop, 1e9, 1e12)
+    return lambda hz: 1 / (1 + 1j * np.asarray(hz, dtype=float) / corner)
+
+
+def test_bandwidth_found_in_the_extension():
+    response = single_pole(3.0, 75.03e9)(WIDE)
+    with pytest.raises(sp.BeyondSweep, match="up to 60 GHz"):
+        sp.bw_ghz(FREQUENCY, response[:600])
+    assert sp.bw_ghz(WIDE, response) == pytest.approx(75.03, abs=BW_TOLERANCE_GHZ)
+
+
+def test_flat_bandwidth_found_in_the_extension():
+    response = single_pole(2.0, 92.47e9)(WIDE)
+    with pytest.raises(sp.BeyondSweep, match="up to 60 GHz"):
+        sp.bw_1db_ghz(FREQUENCY, response[:600])
+    assert sp.bw_1db_ghz(WIDE, response) == pytest.approx(92.47, abs=BW_TOLERANCE_GHZ)
+
+
+@pytest.mark.parametrize("function, window", [(sp.bw_ghz, "3 dB"), (sp.bw_1db_ghz, "2 dB")])
+def test_bandwidth_beyond_extension_refused(function, window):
+    levels = np.zeros(len(WIDE))
+    levels[-1] = -1.999
+    with pytest.raises(BenchError, match=f"stays within {window} .* up to 120 GHz"):
+        function(WIDE, magnitudes(levels))
+
+
+def test_other_figures_keep_their_bands_on_the_extension():
+    # every other term turns bad past 60 GHz, where no figure but the bandwidths may look
+    mixed = np.zeros((len(WIDE), 4, 4), dtype=complex)
+    mixed[:, 1, 0] = single_pole(3.0, 75.03e9)(WIDE)
+    mixed[:, 0, 0] = mixed[:, 1, 1] = magnitudes(np.where(WIDE > 60e9, 0.0, -20.0))
+    mixed[:, 3, 0] = magnitudes(np.where(WIDE > 60e9, 0.0, -60.0))
+    with pytest.raises(sp.BeyondSweep):
+        sp.figures(FREQUENCY, mixed[:600])
+    values = sp.figures(WIDE, mixed)
+    assert values["bw_ghz"] == pytest.approx(75.03, abs=BW_TOLERANCE_GHZ)
+    assert values["rl_in_60g_db"] == values["rl_out_60g_db"] == pytest.approx(20.0)
+    assert values["conversion_db"] == pytest.approx(60.0)
+    assert values["ripple_db"] == sp.ripple_db(FREQUENCY, mixed[:600, 1, 0])
 
 
 # RIPPLE
@@ -290,6 +345,37 @@ def test_missing_wrdata_refused(tmp_path):
         sp.read_sweep(tmp_path / "sp.data")
 
 
+def test_extension_read_on_its_own_sweep(tmp_path):
+    s = random_s()
+    frequency, read = sp.read_sweep(wrdata(tmp_path / "sp_extension.data", EXTENSION, s), sp.EXTENSION)
+    assert np.allclose(frequency, EXTENSION, rtol=1e-14)
+    assert np.allclose(read, s, rtol=1e-13, atol=0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("vector missing", "sp_extension.data line 4 has 31 columns, not 33"),
+    ("text", "cannot parse sp_extension.data line 4"),
+    ("row missing", "does not hold the sweep of 600 points from 60.1 to 120 GHz"),
+    ("empty", "sp_extension.data holds no rows"),
+])
+def test_garbled_extension_refused(tmp_path, change, message):
+    path = wrdata(tmp_path / "sp_extension.data", EXTENSION, random_s())
+    path.write_text(garble(path.read_text(), change))
+    with pytest.raises(BenchError, match=message):
+        sp.read_sweep(path, sp.EXTENSION)
+
+
+def test_band_sweep_read_as_extension_refused(tmp_path):
+    path = wrdata(tmp_path / "sp_extension.data", FREQUENCY, random_s())
+    with pytest.raises(BenchError, match="does not hold the sweep of 600 points from 60.1 to 120 GHz"):
+        sp.read_sweep(path, sp.EXTENSION)
+
+
+def test_missing_extension_refused(tmp_path):
+    with pytest.raises(BenchError, match="ngspice wrote no .*sp_extension.data"):
+        sp.read_sweep(tmp_path / "sp_extension.data", sp.EXTENSION)
+
+
 # MIXED MODE
 
 def test_mixed_mode_pairs_inp_with_inn():
@@ -346,14 +432,14 @@ def shunt(admittance):
     return matrix
 
 
-def half_circuit(frequency, capacitance, bench=True):
+def half_circuit(frequency, capacitance, bench=True, inductance=INDUCTANCE):
     """ABCD of one side's half circuit: pi sections with half capacitance at the ends, and the bench's
     DC blocks and feed around them."""
     w = 2 * np.pi * np.asarray(frequency, dtype=float)
     matrix = shunt(1j * w * capacitance / 2)
     for section in range(SECTIONS):
         last = section == SECTIONS - 1
-        matrix = matrix @ series(1j * w * INDUCTANCE) @ shunt(1j * w * capacitance / (2 if last else 1))
+        matrix = matrix @ series(1j * w * inductance) @ shunt(1j * w * capacitance / (2 if last else 1))
     if bench:
         matrix = series(1 / (1j * w * BLOCK)) @ matrix @ shunt(1 / (1j * w * FEED)) @ series(1 / (1j * w * BLOCK))
     return matrix
@@ -373,9 +459,9 @@ def db(values):
 def bandwidth_ghz(transmission):
     """First crossing 3 dB below the 1 GHz value, solved on the closed form between sweep points."""
     reference = db(transmission(1e9))
-    excess = db(transmission(FREQUENCY)) - reference + 3
-    first = np.flatnonzero((excess <= 0) & (FREQUENCY > 1e9))[0]
-    return brentq(lambda hz: db(transmission(hz)) - reference + 3, FREQUENCY[first - 1], FREQUENCY[first]) / 1e9
+    excess = db(transmission(WIDE)) - reference + 3
+    first = np.flatnonzero((excess <= 0) & (WIDE > 1e9))[0]
+    return brentq(lambda hz: db(transmission(hz)) - reference + 3, WIDE[first - 1], WIDE[first]) / 1e9
 
 
 def bench_mixed_mode(run_dir):
@@ -422,6 +508,44 @@ def test_ladder_against_closed_form(tmp_path):
     expected = bandwidth_ghz(lambda hz: two_port(half_circuit(hz, CAPACITANCE + 2 * ACROSS))[0])
     assert figures["bw_ghz"] == pytest.approx(expected, abs=BW_TOLERANCE_GHZ)
     assert figures["bw_1db_ghz"] < figures["bw_ghz"]
+    # a bandwidth inside 60 GHz needs no second sweep
+    assert not (tmp_path / "run" / "sp_extension.sp").exists()
+
+
+def wide_ladder(hz):
+    capacitance = WIDE_SCALE * (CAPACITANCE + 2 * ACROSS)
+    return two_port(half_circuit(hz, capacitance, inductance=WIDE_SCALE * INDUCTANCE))
+
+
+def test_wide_ladder_bandwidth_from_the_extension(tmp_path):
+    result, figures = run_bench(tmp_path, "sp", "ladder", WIDE_LADDER, WIDE_LADDER_TABLE, "--vg", "0.6")
+    assert result.returncode == 0, result.stderr
+    run_dir = tmp_path / "run"
+    _, mixed = bench_mixed_mode(run_dir)
+    frequency, s = sp.read_sweep(run_dir / "sp_extension.data", sp.EXTENSION)
+    extension = sp.mixed_mode(frequency, s)
+
+    assert np.abs(mixed[:, 1, 0] - wide_ladder(FREQUENCY)[0]).max() < S_TOLERANCE
+    assert np.abs(extension[:, 1, 0] - wide_ladder(EXTENSION)[0]).max() < S_TOLERANCE
+    expected = bandwidth_ghz(lambda hz: wide_ladder(hz)[0])
+    assert 60.0 < expected < 120.0
+    assert figures["bw_ghz"] == pytest.approx(expected, abs=BW_TOLERANCE_GHZ)
+    assert 60.0 < figures["bw_1db_ghz"] < figures["bw_ghz"]
+
+    # the ladder's cut-off lies near 86 GHz, so a return loss that read the extension would be near 0 dB
+    match = db(wide_ladder(FREQUENCY)[1])
+    assert figures["rl_in_60g_db"] == pytest.approx(-match.max(), abs=PRINTED_DB)
+    assert -db(wide_ladder(EXTENSION)[1]).max() < 0.1 < figures["rl_in_60g_db"]
+
+    # the second deck differs from the first only in its sweep
+    band = (run_dir / "sp.sp").read_text().splitlines()
+    high = (run_dir / "sp_extension.sp").read_text().splitlines()
+    assert [(first, second) for first, second in zip(band, high) if first != second] == [
+        ("* dlc6 sp testbench, ladder, 1e+08 to 6e+10 Hz, VDDC at 1.2 V",
+         "* dlc6 sp testbench, ladder, 6.01e+10 to 1.2e+11 Hz, VDDC at 1.2 V"),
+        ("sp lin 600 1e+08 6e+10", "sp lin 600 6.01e+10 1.2e+11"),
+        ("wrdata sp.data " + " ".join(sp.VECTORS), "wrdata sp_extension.data " + " ".join(sp.VECTORS))]
+    assert len(band) == len(high)
 
 
 def test_ladder_matched_where_zpi_meets_the_ports(tmp_path):
@@ -530,24 +654,92 @@ def test_bench_refuses_block_bias_without_vdd(tmp_path):
     assert not figures
 
 
-def test_bench_fails_on_missing_s_vector(tmp_path, monkeypatch, capsys):
-    # A deck with three ports has no S_4_4, so the sweep cannot be read.
-    monkeypatch.setattr(sp, "PORTS", sp.PORTS[:3])
+def signoff_environment(monkeypatch, tmp_path, netlist):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(benchtools.header(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(LADDER))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def test_bench_fails_on_missing_s_vector(tmp_path, monkeypatch, capsys):
+    # A deck with three ports has no S_4_4, so the sweep cannot be read.
+    monkeypatch.setattr(sp, "PORTS", sp.PORTS[:3])
+    signoff_environment(monkeypatch, tmp_path, LADDER)
     assert sp.main(["ladder", "--table", str(LADDER_TABLE), "--vg", "0.6"]) == 1
     output = capsys.readouterr()
     assert re.search(r"sp bench: ngspice failed on sp.sp \(Error: no such vector S_\d_4", output.err)
     assert output.out == ""
 
 
-def test_bench_fails_when_bandwidth_beyond_sweep(tmp_path):
+def test_bench_fails_when_bandwidth_beyond_extension(tmp_path):
     result, figures = run_bench(tmp_path, "sp", "flat", CASES / "sp_flat.spice", CASES / "sp_flat.json", "--vg", "0.6")
     assert result.returncode != 0
-    assert "sp bench: |Sdd21| stays within 3 dB of its 1 GHz value up to 60 GHz" in result.stderr
+    assert "sp bench: |Sdd21| stays within 3 dB of its 1 GHz value up to 120 GHz" in result.stderr
     assert not figures
-    assert (tmp_path / "run" / "sp.s4p").exists()
+    assert (tmp_path / "run" / "sp_extension.data").exists()
+    # the Touchstone file keeps the sweep to 60 GHz
+    bench_mixed_mode(tmp_path / "run")
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "ngspice wrote no .*sp_extension.data"),
+    ("row missing", "sp_extension.data does not hold the sweep of 600 points from 60.1 to 120 GHz"),
+])
+def test_bench_fails_on_a_bad_extension_file(tmp_path, monkeypatch, capsys, change, message):
+    def simulate(deck_path, run_dir, *arguments):
+        output = common.simulate(deck_path, run_dir, *arguments)
+        data = run_dir / "sp_extension.data"
+        if deck_path.name == "sp_extension.sp" and change == "missing":
+            data.unlink()
+        elif deck_path.name == "sp_extension.sp":
+            data.write_text(garble(data.read_text(), change))
+        return output
+
+    monkeypatch.setattr(sp, "simulate", simulate)
+    signoff_environment(monkeypatch, tmp_path, WIDE_LADDER)
+    assert sp.main(["ladder", "--table", str(WIDE_LADDER_TABLE), "--vg", "0.6"]) == 1
+    output = capsys.readouterr()
+    assert re.search(f"sp bench: {message}", output.err)
+    assert output.out == ""
+
+
+# OPTIONS
+
+@pytest.mark.parametrize("scale, k", [("0", "0"), ("-1", "-0.3"), ("0.5", "0.15")])
+def test_scale_multiplies_every_k(tmp_path, scale, k):
+    table = COUPLINGS / "ladder.json"
+    result, figures = run_bench(tmp_path, "sp", "lcsection", COUPLINGS / "ladder.spice", table, "--vg", "0.6",
+                                "--scale", scale)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {name for name, _, _ in sp.FIGURES}
+    deck = (tmp_path / "run" / "sp.sp").read_text()
+    written = [line.split() for line in deck.splitlines() if line.startswith("K")]
+    assert len(written) == len(json.loads(table.read_text())["pairs"]) == 2
+    assert [line[3] for line in written] == [k, k]
+
+
+@pytest.mark.parametrize("scale, message", [("4", "k = 1.2 after scaling by 4"), ("one", "cannot parse --scale")])
+def test_bad_scale_refused(tmp_path, scale, message):
+    result, figures = run_bench(tmp_path, "sp", "lcsection", COUPLINGS / "ladder.spice", COUPLINGS / "ladder.json",
+                                "--vg", "0.6", "--scale", scale)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("arguments, supply", [((), "1.2"), (("--vddc", "on"), "1.2"), (("--vddc", "off"), "0")])
+def test_vddc_source_in_both_decks(tmp_path, arguments, supply):
+    result, _ = run_bench(tmp_path, "sp", "ladder", WIDE_LADDER, WIDE_LADDER_TABLE, "--vg", "0.6", *arguments)
+    assert result.returncode == 0, result.stderr
+    for name in ("sp.sp", "sp_extension.sp"):
+        deck = (tmp_path / "run" / name).read_text().splitlines()
+        assert [line for line in deck if line.startswith("vvddc")] == [f"vvddc vddc 0 dc {supply}"]
+
+
+def test_unknown_vddc_refused(capsys):
+    with pytest.raises(SystemExit) as refusal:
+        sp.main(["ladder", "--vddc", "half"])
+    assert refusal.value.code == 2
+    assert "invalid choice: 'half'" in capsys.readouterr().err

@@ -1,5 +1,5 @@
 {% import "parts.j2" as parts with context -%}
-* dlc6 sp testbench, {{ cell }}
+* dlc6 sp testbench, {{ cell }}, {{ start_hz }} to {{ stop_hz }} Hz, VDDC at {{ vddc }} V
 {{ parts.includes() }}
 
 {{ parts.coupling() }}
@@ -16,7 +16,7 @@ cblk_{{ net }} port{{ loop.index }} {{ net }} 1u
 {% if vg is not none -%}
 vvg vg 0 dc {{ vg }}
 {% endif -%}
-vvddc vddc 0 dc {{ vdd }}
+vvddc vddc 0 dc {{ vddc }}
 {% if has_vdd -%}
 vvdd vdd 0 dc {{ vdd }}
 {% endif %}

@@ -68,7 +68,7 @@ The benches are signoff command benches in benches/. Each writes an ngspice deck
 
 | bench | analysis | figures |
 |---|---|---|
-| sp | `sp` from 0.1 to 60 GHz in 0.1 GHz steps, four single-ended 50 Ohm ports behind 1 uF DC blocks, mixed-mode reduction by scikit-rf and a Touchstone file (sp.s4p) per run | gain_1g_db, bw_ghz, ripple_db, rl_in_15g_db, rl_out_15g_db, rl_in_60g_db, rl_out_60g_db, bw_1db_ghz, conversion_db, sdd21_20g_db |
+| sp | `sp` from 0.1 to 60 GHz in 0.1 GHz steps on four single-ended 50 Ohm ports behind 1 uF DC blocks, reduced to mixed mode by scikit-rf and kept as a Touchstone file (sp.s4p) per run. A line whose bandwidth lies past 60 GHz gets a second sweep up to 120 GHz that only bw_ghz and bw_1db_ghz read, `--scale K` multiplies every k of the coupling table by K, and `--vddc off` holds VDDC at 0 V. | gain_1g_db, bw_ghz, ripple_db, rl_in_15g_db, rl_out_15g_db, rl_in_60g_db, rl_out_60g_db, bw_1db_ghz, conversion_db, sdd21_20g_db |
 | noise | `noise` of v(outp, outn) over a 100 Ohm differential source held at 290 K (dtemp), noiseless load | nf_db at 10 GHz |
 | startup | `op`, then a 20 ns `tran` from 0 V supplies (1 ns ramp) with the DC blocks started at their operating-point voltage, and a 100 mV, 20 ps kick on INP at 5 ns | late_pp_mv, and each gate's offset at the kick (the bench fails above 5 mV) |
 | op | `op` | power_mw, and each supply's share |
