@@ -19,6 +19,13 @@ def cells():
         CoupledInductor(name="ind_hairpin", shape="hairpin", width="8u", length="200u", span="60u"),
         CoupledInductor(name="ind_pair", shape="hairpin", width="8u", length="200u", span="60u",
                         pair=True, gap="4u", shield=True),
+        # the arrangement study's winding pairs, at the chosen line's size
+        CoupledInductor(name="ind_pair_a", shape="hairpin", width="8u", length="175.06u", span="40u",
+                        pair=True, gap="4u", shield=True),
+        CoupledInductor(name="ind_pair_a_reversed", shape="hairpin", width="8u", length="175.06u", span="40u",
+                        pair=True, gap="4u", reversed=(False, True), shield=True),
+        CoupledInductor(name="ind_pair_c", shape="hairpin", width="8u", length="162.975u", span="40u",
+                        pair=True, gap="3u", shield=True),
         CoupledInductor(name="ind_serpentine", shape="serpentine", width="8u", length="100u", span="20u", legs=4),
         RppdTerm.for_resistance("rppd_term", 150, "2u"),
         MimArray(name="mim_array", w="5u", l="5u", columns=2, rows=2),

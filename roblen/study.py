@@ -188,8 +188,11 @@ class Line:
         """Whole device width of section index, its share of the last section's current included."""
         if not self.has_drain(index):
             return 0.0
-        share = self.sections / (self.sections - 1) if not self.arrangement.last_drain else 1.0
-        return self.w_m * share * self.w_scale
+        if self.arrangement.last_drain:
+            return self.w_m * self.w_scale
+        # the last section's current is shared by the others, in whole fingers
+        fingers = round(self.w_m * self.sections / (self.sections - 1) / self.finger_m)
+        return fingers * self.finger_m * self.w_scale
 
     def gate_widths(self, index):
         """Device width on each end (n(i-1), n(i)) of section index."""
@@ -298,10 +301,12 @@ class Line:
         lines.append(f".ends {CELL}")
         return "\n".join(lines) + "\n", table
 
-    def _device(self, name, drain, gate, width):
-        fingers = round(width / self.finger_m)
-        if fingers < 1 or abs(fingers * self.finger_m - width) > 1e-12:
-            raise StudyError(f"{name}: a width of {width * 1e6:.4g} um is no whole number of "
+    def _device(self, name, drain, gate, width, scaled=True):
+        # the W-halved line keeps the design's fingers, each half as wide
+        design = width / self.w_scale if scaled else width
+        fingers = round(design / self.finger_m)
+        if fingers < 1 or abs(fingers * self.finger_m - design) > 1e-12:
+            raise StudyError(f"{name}: a width of {design * 1e6:.4g} um is no whole number of "
                              f"{self.finger_m * 1e6:g} um fingers")
         return (f"{name} {drain} {gate} VSS VSS {kit.NMOS} w={units.format_si(units.snap(width))} "
                 f"l={units.format_si(self.l_m)} ng={fingers} m=1")
@@ -314,7 +319,7 @@ class Line:
         """Replica bias: VDD through an rppd into a diode-connected reference, fed to both outputs."""
         reference_w = self.w_m / self.reference_ratio
         reference_current = self.current_a / self.reference_ratio
-        lines = [self._device("XMREF", "VG", "VG", reference_w)]
+        lines = [self._device("XMREF", "VG", "VG", reference_w, scaled=False)]
         lines += RppdTerm.for_resistance("rref", self.reference_ohm(), "2u").spice_lines(
             "REF", {"A": "VDD", "B": "VG", "VSS": "VSS"})
         feed = RppdTerm.for_resistance("feed", self.feed_ohm, "1u")
@@ -472,13 +477,23 @@ def run_point(line, variant, corner, folder):
     return figures
 
 
-def run_many(jobs, workers):
-    """Runs (key, line, variant, corner, folder) jobs on workers threads; each starts one ngspice at a time."""
+def run_many(jobs, workers, failures=None):
+    """Runs (key, line, variant, corner, folder) jobs on workers threads; each starts one ngspice at a time.
+
+    A failed run raises, unless failures is a dict, which then collects its reason while the others go on.
+    """
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_point, *job[1:]): job[0] for job in jobs}
         for future in concurrent.futures.as_completed(futures):
-            results[futures[future]] = future.result()
+            try:
+                results[futures[future]] = future.result()
+            except (StudyError, CellError, units.UnitError) as error:
+                if failures is None:
+                    for other in futures:
+                        other.cancel()
+                    raise
+                failures[futures[future]] = str(error)
     return results
 
 
@@ -630,14 +645,18 @@ def main(argv=None):
                 lines[label] = line
         jobs = study_jobs(lines, corner_table, variants, arguments.out)
         print(f"{len(jobs)} runs on {arguments.jobs} workers", flush=True)
-        results = organise(run_many(jobs, arguments.jobs))
+        failures = {}
+        results = organise(run_many(jobs, arguments.jobs, failures))
     except (StudyError, KeyError, units.UnitError, CellError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    summary = {label: {"line": line_summary(line), "figures": results[label]} for label, line in lines.items()}
+    summary = {label: {"line": line_summary(line), "figures": results.get(label, {})} for label, line in lines.items()}
+    for (label, corner, variant), reason in sorted(failures.items()):
+        summary[label].setdefault("failed", {})[f"{corner}/{variant}"] = reason
+        print(f"{label} {corner} {variant}: failed, {reason}", file=sys.stderr)
     summary.update({label: {"refused": reason} for label, reason in refused.items()})
     Path(arguments.out).mkdir(parents=True, exist_ok=True)
     (Path(arguments.out) / "results.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"results in {Path(arguments.out) / 'results.json'}")
-    return 0
+    return 1 if failures else 0
 
