@@ -61,7 +61,7 @@ class Arrangement:
     placement: str = "ends"         # ends: half of W at each end of Lm(i); input: all of W at n(i-1)
     drain_reversed: bool = False    # D on the outer arm of Ls(i), which reverses every k of Ls(i)
     line_gap_um: float = 4.0        # Lm(i) to Ls(i)
-    next_gap_um: float = 6.6        # Ls(i) to Lm(i+1)
+    next_gap_um: float = 4.6        # Ls(i) to Lm(i+1), as two abutted LcSections draw it
     last_drain: bool = True         # False: no device or Ls in the last section, its current in 1 to N-1
 
 

@@ -22,6 +22,7 @@ VDDC_CLEARANCE = 4.0    # VDDC riser past the drain winding's outer lead
 STACK = 3.0             # via stack pad
 
 SIDES = {"P": 1, "N": -1}
+PLACEMENTS = ("ends", "input")
 
 # the section's fields behind each field of its parts
 FIELDS_OF_PART = {
@@ -40,12 +41,16 @@ def _mirror(sign):
 
 @dataclass(frozen=True)
 class LcSection(Primitive):
-    """Line winding Lm from IN to OUT, drain winding Ls from D to T, with half the device at each end.
+    """Line winding Lm from IN to OUT, drain winding Ls from D to T, and the compensation device.
 
-    Each side holds Lm and Ls as an edge-coupled hairpin pair over a Metal1 shield. A DiffPair at
-    each end of Lm carries the P and N halves (w_device / 2 each), with gates on the line and drains
-    on D. Rt (rppd) joins T to VDDC, and a trim capacitor Ct sits at each end of Lm.
-    drain_reversed puts D on the outer arm of Ls, which reverses the sign of the coupling.
+    Each side holds Lm and Ls as an edge-coupled hairpin pair over a Metal1 shield. With placement
+    "ends" a DiffPair at each end of Lm carries the P and N halves (w_device / 2 each); with "input"
+    one DiffPair of the whole w_device sits at the IN end. Gates are on the line and drains on D.
+    Rt (rppd) joins T to VDDC, and a trim capacitor Ct sits at each end of Lm. drain_reversed puts
+    D on the outer arm of Ls, which reverses the sign of the coupling. drain = False leaves out Ls,
+    the device and Rt, as in the last section of a line whose last drain current is moved to the
+    others. next_gap is the space from Ls to the next section's Lm when the block abuts sections,
+    which sets the pitch.
     """
 
     name: str = "lcsection"
@@ -60,11 +65,18 @@ class LcSection(Primitive):
     rt_ohm: float | str = "150"
     rt_width: float | str = "2u"
     ct_side: float | str = "7u"
+    placement: str = "ends"
+    drain: bool = True
+    next_gap: float | str = "4.6u"
 
     def __post_init__(self):
         check_name(self.name)
-        if not isinstance(self.drain_reversed, bool):
-            raise CellError(f"drain_reversed = {self.drain_reversed!r}: True or False")
+        for flag in ("drain_reversed", "drain"):
+            if not isinstance(getattr(self, flag), bool):
+                raise CellError(f"{flag} = {getattr(self, flag)!r}: True or False", (flag,), "True or False")
+        if self.placement not in PLACEMENTS:
+            raise CellError(f"placement = {self.placement!r}: one of {', '.join(PLACEMENTS)}", ("placement",),
+                            f"one of {', '.join(PLACEMENTS)}")
         given = {field.name: getattr(self, field.name) for field in fields(self)}
         object.__setattr__(self, "fingers", units.count("fingers", self.fingers, maximum=kit.MAX_NG_NMOS))
         object.__setattr__(self, "w_device", units.length("w_device", self.w_device, minimum=2 * kit.MIN_W_NMOS))
@@ -73,7 +85,8 @@ class LcSection(Primitive):
         object.__setattr__(self, "rt_ohm", units.quantity("rt_ohm", self.rt_ohm, "ohm"))
         limits = {"winding_width": (kit.MIN_W_TM2, ladder.WIDTH_RANGE[1]), "winding_length": (None, kit.MAX_EXTENT),
                   "winding_span": (kit.MIN_S_TM2, kit.MAX_EXTENT), "winding_gap": (kit.MIN_S_TM2, kit.MAX_EXTENT),
-                  "rt_width": (kit.MIN_W_RPPD, kit.MAX_W_RPPD), "ct_side": (kit.MIN_W_MIM, kit.MAX_W_MIM)}
+                  "rt_width": (kit.MIN_W_RPPD, kit.MAX_W_RPPD), "ct_side": (kit.MIN_W_MIM, kit.MAX_W_MIM),
+                  "next_gap": (kit.MIN_S_TM2, kit.MAX_EXTENT)}
         for field, (minimum, maximum) in limits.items():
             object.__setattr__(self, field, units.length(field, getattr(self, field), minimum, maximum))
 
@@ -101,14 +114,29 @@ class LcSection(Primitive):
     # PARTS
     @property
     def pair_device(self):
-        return DiffPair(name=f"{self.name}_pair", w=self.w_device / 2, l=self.l_device,
+        width = self.w_device / 2 if self.placement == "ends" else self.w_device
+        return DiffPair(name=f"{self.name}_pair", w=width, l=self.l_device,
                         fingers=self.fingers, shared_source=True)
+
+    @property
+    def device_ends(self):
+        """The ends of Lm that carry a DiffPair, as (suffix, lead)."""
+        if not self.drain:
+            return ()
+        return (("0", "IN"), ("1", "OUT")) if self.placement == "ends" else (("0", "IN"),)
 
     @property
     def windings_cell(self):
         return CoupledInductor(name=f"{self.name}_windings", shape="hairpin", width=self.winding_width,
-                               length=self.winding_length, span=self.winding_span, pair=True,
+                               length=self.winding_length, span=self.winding_span, pair=self.drain,
                                gap=self.winding_gap, reversed=(False, self.drain_reversed), shield=True)
+
+    @property
+    def pitch(self):
+        """Distance between the left edges of two abutted sections' line windings, in metres."""
+        metal = 2 * units.um(self.winding_width) + units.um(self.winding_span) + 2.0
+        return ((2 if self.drain else 1) * metal + (units.um(self.winding_gap) if self.drain else 0.0)
+                + units.um(self.next_gap)) * 1e-6
 
     @property
     def termination(self):
@@ -120,30 +148,36 @@ class LcSection(Primitive):
 
     @property
     def ports(self):
+        if not self.drain:
+            return ("INP", "INN", "OUTP", "OUTN", "VSS")
         return ("INP", "INN", "OUTP", "OUTN", "VDDC", "VSS")
 
     def _side_nets(self, side, nets):
         return {"IN": nets[f"IN{side}"], "OUT": nets[f"OUT{side}"], "D": f"D{side}", "T": f"T{side}",
-                "VDDC": nets["VDDC"], "VSS": nets["VSS"]}
+                "VDDC": nets.get("VDDC"), "VSS": nets["VSS"]}
 
     # NETLIST
     def spice_lines(self, prefix, nets):
         lines = []
         p, n = self._side_nets("P", nets), self._side_nets("N", nets)
         pair = self.pair_device
-        for end, gate in (("0", "IN"), ("1", "OUT")):
+        for end, gate in self.device_ends:
             lines += pair.spice_lines(f"{prefix}D{end}", {"DA": p["D"], "GA": p[gate], "DB": n["D"],
                                                          "GB": n[gate], "VSS": nets["VSS"]})
         for side, side_nets in (("P", p), ("N", n)):
             lines += self.windings_cell.spice_lines(f"{prefix}{side}", self._winding_nets(side_nets))
-            lines += self.termination.spice_lines(f"{prefix}R{side}", {"A": side_nets["T"], "B": side_nets["VDDC"],
-                                                                      "VSS": side_nets["VSS"]})
+            if self.drain:
+                lines += self.termination.spice_lines(f"{prefix}R{side}", {"A": side_nets["T"],
+                                                                          "B": side_nets["VDDC"],
+                                                                          "VSS": side_nets["VSS"]})
             for end, node in (("0", "IN"), ("1", "OUT")):
                 lines += self.trim.spice_lines(f"{prefix}C{end}{side}", {"PLUS": side_nets[node],
                                                                          "MINUS": side_nets["VSS"]})
         return lines
 
     def _winding_nets(self, side_nets):
+        if not self.drain:
+            return {"LA": side_nets["IN"], "LB": side_nets["OUT"], "VSS": side_nets["VSS"]}
         return {"A1": side_nets["IN"], "B1": side_nets["OUT"], "A2": side_nets["D"], "B2": side_nets["T"],
                 "VSS": side_nets["VSS"]}
 
@@ -170,9 +204,9 @@ class LcSection(Primitive):
         layout = cell.layout()
         windings = self.windings_cell
         drawn, _ = windings._layout()
-        line, drain = drawn
-        lead = {name: sum(span) / 2 for name, span in zip(("IN", "OUT"), line.lead_spans())}
-        lead.update({name: sum(span) / 2 for name, span in zip(("D", "T"), drain.lead_spans())})
+        lead = {name: sum(span) / 2 for name, span in zip(("IN", "OUT"), drawn[0].lead_spans())}
+        if self.drain:
+            lead.update({name: sum(span) / 2 for name, span in zip(("D", "T"), drawn[1].lead_spans())})
         lead_bottom = WINDING_BASE - 4.0
 
         pair_cell = self.pair_device.gds(layout)
@@ -182,25 +216,27 @@ class LcSection(Primitive):
 
         pads = _labels(pair_cell)
         pair_middle = (pads["GA"][1] + pads["GB"][1]) / 2
-        for end, gate in (("0", "IN"), ("1", "OUT")):
+        for end, gate in self.device_ends:
             dx = lead[gate] - pads["GA"][0]
             _flat_copy(cell, pair_cell, db.DTrans(dx, -pair_middle))
 
         for side, sign in SIDES.items():
-            names = {"A1": f"IN{side}", "B1": f"OUT{side}", "A2": f"D{side}", "B2": f"T{side}", "VSS": "VSS"}
+            names = {"A1": f"IN{side}", "B1": f"OUT{side}", "A2": f"D{side}", "B2": f"T{side}", "VSS": "VSS",
+                     "LA": f"IN{side}", "LB": f"OUT{side}"}
             _flat_copy(cell, winding_cell, db.DTrans(0, WINDING_BASE) if sign > 0
                        else db.DTrans(db.DTrans.M0, 0, -WINDING_BASE), names)
             self._draw_side(cell, side, sign, lead, lead_bottom, pads, pair_middle, rt_cell, ct_cell)
 
-        # VSS label on the first pair's ring
-        ring_x, ring_y = pads["VSS"]
-        drawing.label(cell, "Metal1.text", "VSS", lead["IN"] - pads["GA"][0] + ring_x, ring_y - pair_middle)
+        if self.drain:
+            # VSS label on the first pair's ring
+            ring_x, ring_y = pads["VSS"]
+            drawing.label(cell, "Metal1.text", "VSS", lead["IN"] - pads["GA"][0] + ring_x, ring_y - pair_middle)
 
-        # VDDC riser across the axis
-        x = lead["T"] + STACK / 2 + VDDC_CLEARANCE
-        top = TERMINATION_PAD + self._rt_pad_rise(rt_cell) + STACK / 2
-        drawing.box(cell, "Metal3", x, -top, x + STACK, top)
-        drawing.label(cell, "Metal3.text", "VDDC", x + STACK / 2, 0.0)
+            # VDDC riser across the axis
+            x = lead["T"] + STACK / 2 + VDDC_CLEARANCE
+            top = TERMINATION_PAD + self._rt_pad_rise(rt_cell) + STACK / 2
+            drawing.box(cell, "Metal3", x, -top, x + STACK, top)
+            drawing.label(cell, "Metal3.text", "VDDC", x + STACK / 2, 0.0)
 
         # the parts were copied flat
         for part in (pair_cell, rt_cell, ct_cell, winding_cell):
@@ -227,7 +263,7 @@ class LcSection(Primitive):
         drain_pad_y = pads["DA"][1] - pair_middle
 
         # GATES: line leads down onto the pairs' gate pads
-        for gate in ("IN", "OUT"):
+        for _, gate in self.device_ends:
             dx = lead[gate] - pads["GA"][0]
             stack("Metal2", "TopMetal2", lead[gate], gate_pad_y)
             box("TopMetal2", lead[gate] - half, gate_pad_y - STACK / 2, lead[gate] + half, lead_bottom)
@@ -237,24 +273,8 @@ class LcSection(Primitive):
             stack("Metal2", "Metal3", drain_x, drain_pad_y)
             box("Metal3", drain_x - STACK / 2, drain_pad_y, drain_x + STACK / 2, DRAIN_TRACK[1])
 
-        # DRAIN: track to the drain winding's D lead
-        first = pads["DA"][0] + lead["IN"] - pads["GA"][0]
-        box("Metal3", first - STACK / 2, DRAIN_TRACK[0], lead["D"] + STACK / 2, DRAIN_TRACK[1])
-        middle = sum(DRAIN_TRACK) / 2
-        stack("Metal3", "TopMetal2", lead["D"], middle)
-        box("TopMetal2", lead["D"] - half, middle - STACK / 2, lead["D"] + half, lead_bottom)
-
-        # TERMINATION: T lead onto Rt's A pad, B pad to the VDDC riser
-        rt = _labels(rt_cell)
-        dx, dy = lead["T"] - rt["A"][0], TERMINATION_PAD - rt["A"][1]
-        _flat_copy(cell, rt_cell, db.DTrans(dx, y(dy)) if sign > 0 else db.DTrans(db.DTrans.M0, dx, y(dy)))
-        a_y = TERMINATION_PAD
-        b_y = rt["B"][1] + dy
-        stack("Metal2", "TopMetal2", lead["T"], a_y)
-        box("TopMetal2", lead["T"] - half, a_y - STACK / 2, lead["T"] + half, lead_bottom)
-        stack("Metal2", "Metal3", lead["T"], b_y)
-        riser = lead["T"] + STACK / 2 + VDDC_CLEARANCE
-        box("Metal3", lead["T"] - STACK / 2, b_y - STACK / 2, riser + STACK, b_y + STACK / 2)
+        if self.drain:
+            self._draw_drain(cell, lead, lead_bottom, pads, y, box, stack, half, rt_cell, sign)
 
         # TRIM: Ct inside the line hairpin at each end, top plate to the lead on TopMetal1
         ct_box = ct_cell.dbbox()
@@ -282,6 +302,26 @@ class LcSection(Primitive):
             stack("Metal1", "Metal5", corner + STACK / 2, top + 1.5 + STACK / 2)
             tap_bottom = top + 1.5 + (STACK - TAP_UM) / 2
             draw_tap(cell, corner + (STACK - TAP_UM) / 2, min(y(tap_bottom), y(tap_bottom + TAP_UM)))
+
+    def _draw_drain(self, cell, lead, lead_bottom, pads, y, box, stack, half, rt_cell, sign):
+        # DRAIN: track to the drain winding's D lead
+        first = pads["DA"][0] + lead["IN"] - pads["GA"][0]
+        box("Metal3", first - STACK / 2, DRAIN_TRACK[0], lead["D"] + STACK / 2, DRAIN_TRACK[1])
+        middle = sum(DRAIN_TRACK) / 2
+        stack("Metal3", "TopMetal2", lead["D"], middle)
+        box("TopMetal2", lead["D"] - half, middle - STACK / 2, lead["D"] + half, lead_bottom)
+
+        # TERMINATION: T lead onto Rt's A pad, B pad to the VDDC riser
+        rt = _labels(rt_cell)
+        dx, dy = lead["T"] - rt["A"][0], TERMINATION_PAD - rt["A"][1]
+        _flat_copy(cell, rt_cell, db.DTrans(dx, y(dy)) if sign > 0 else db.DTrans(db.DTrans.M0, dx, y(dy)))
+        a_y = TERMINATION_PAD
+        b_y = rt["B"][1] + dy
+        stack("Metal2", "TopMetal2", lead["T"], a_y)
+        box("TopMetal2", lead["T"] - half, a_y - STACK / 2, lead["T"] + half, lead_bottom)
+        stack("Metal2", "Metal3", lead["T"], b_y)
+        riser = lead["T"] + STACK / 2 + VDDC_CLEARANCE
+        box("Metal3", lead["T"] - STACK / 2, b_y - STACK / 2, riser + STACK, b_y + STACK / 2)
 
 
 def _labels(cell):
