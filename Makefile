@@ -6,9 +6,9 @@ ROBLEN = $(PYTHON) -m roblen.cli
 SYSTEM_PATH := $(subst $(abspath $(VENV))/bin:,,$(PATH))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export VIRTUAL_ENV := $(abspath $(VENV))
-EXTRACTED = ind_octagon ind_hairpin ind_pair ind_pair_a ind_pair_a_reversed ind_pair_c ind_serpentine lcsection
+EXTRACTED = ind_octagon ind_hairpin ind_pair ind_pair_a ind_pair_a_reversed ind_pair_c ind_serpentine lcsection lcsection_c lcsection_last
 
-.PHONY: all setup build extract views test signoff coupling section eye clean
+.PHONY: all setup build extract views test signoff coupling section eye study sizing clean
 
 all: build extract
 
@@ -63,6 +63,17 @@ section:
 # the 2^15-1 eye with VDDC on and off
 eye:
 	signoff sim signoff/dlc6.toml eye_long -D line=$(LINE) -D vg=$(VG) -j $(CORES) --out build/benches/eye_long
+
+# ARRANGEMENT STUDY AND SIZING
+# every candidate at every corner, drains on, couplings zeroed, VDDC at 0 V and W halved
+ARRANGEMENTS = a,a_reversed,b,c,c_input,a_nolast,a_reversed_nolast,b_nolast,c_nolast,c_input_nolast
+study:
+	$(ROBLEN) study --arrangements $(ARRANGEMENTS) --fc 30e9,45e9,60e9,75e9 --jobs $(CORES) --out build/study \
+	  --tables doc/reports/arrangement-study-tables.md
+
+# dlc6's sizing, with its ngspice sweep
+sizing:
+	$(ROBLEN) size --sections 6 --z0 50 --bw 20e9 --sweep --jobs $(CORES) --work build/size -o designs/dlc6/sizing.json
 
 clean:
 	rm -rf build

@@ -20,20 +20,20 @@ Findings of the architecture review
      - Equation (7) of the reference cannot set gm and k
      - high
      - At W = 20 um and 0.9 mA (gm 7 mS), L = 0.57 nH and k = 0.25 the pole is at 14 GHz and the zero at 644 GHz, so \|Ac\| falls to 0.57 at 20 GHz. Reaching 1 needs k\ :sup:`2` gm Z0 > 1, which is 80 mS per device at k = 0.5.
-     - The sizer reports (7) as the reference's estimate and chooses W, k and Rt from a one-section ngspice sweep.
-     - Issue 10: a CLI test of the nominal ``roblen size`` and the study comparing (7) with ngspice.
+     - The sizer reports (7) as the reference's estimate. The arrangement and k come from the arrangement study of the six-section line, and Rt from the sizer's ngspice sweep, because a one-section sweep cannot see the coupling into the next section.
+     - tests/test_sizing.py: test_nominal_command_prints_and_writes_in_under_ten_seconds, test_nominal_sweep_in_under_two_minutes and test_compensation_zero_and_pole_by_hand (this row's own case by hand). doc/reports/arrangement-study.md sets (7)'s \|Ac\| = 0.832 at 20 GHz beside the 0.05 dB that ngspice shows for the chosen line.
    * - 2
      - No half-section ends
      - high
      - A bare L at the input and a full C at the output give \|S11\| = \|S22\| = -8.1 dB at 11.2 GHz for fc = 28 GHz (lossless ideal ladder). With C/2 ends the same ladder gives -21 and -13 dB.
      - Pi sections with half the capacitance at each end. LcSection carries a trim capacitor and a half device at each end of its line winding.
-     - The LcSection schematic test (one Ct and one W/2 device per end, per side). tests/test_sp.py: test_ladder_against_closed_form (an ideal four-section ladder with half-section ends against its ABCD cascade) and test_ladder_matched_where_zpi_meets_the_ports (\|Sdd11\| vanishes where Zpi equals the ports' 50 Ohm). The sp bench runs at every corner on one section (doc/reports/benches.md); on the block it comes with the block.
+     - The LcSection schematic test (one Ct and one W/2 device per end, per side). tests/test_sizing.py: test_ladder_s11_against_the_image_parameters (the sizer's ideal ladder with half-section ends against Zpi and the image phase) and test_ladder_figures_against_the_image_parameters (its S11 and ripple printout). tests/test_sp.py: test_ladder_against_closed_form (an ideal four-section ladder with half-section ends against its ABCD cascade) and test_ladder_matched_where_zpi_meets_the_ports (\|Sdd11\| vanishes where Zpi equals the ports' 50 Ohm). The sp bench runs at every corner on one section (doc/reports/benches.md); on the block it comes with the block.
    * - 3
      - Winding capacitance uncounted or counted twice
      - high
      - Magic extracts the winding metal (50 to 70 fF to the shield) and a model with its own capacitance would add it again. 60 fF extra moves fc from 28 to 25 GHz.
      - ``roblen extract`` runs Magic on a copy whose windings are cut at the middle, so each half's capacitance lands on its own end node, and inserts the inductor2 instance between the ends. The inductor model holds L and R only.
-     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. The hold of each node's capacitance to sizing.json within 5 % is issue 10.
+     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. The hold of each node's capacitance to designs/dlc6/sizing.json within 5 % comes with the block (issue 15).
    * - 4
      - The extraction and the k hand-off cannot pass signoff
      - high
@@ -63,7 +63,7 @@ Findings of the architecture review
      - medium
      - With half-section ends and fc = 28 GHz the uncompensated line reaches 21.5 GHz at slow_hot, so halving W keeps the bandwidth above 20 GHz.
      - The sizer prints the slow_hot bandwidth at VDDC = 0 V and at W/2. If it stays above 20 GHz the fault is a listed miss with that analysis. The line is never made lossier.
-     - Issue 10 (the sizer's printout) and the block's fault entry or its listed miss.
+     - The sizer prints the slow_hot bandwidth with VDDC at 0 V and with W halved (tests/test_sizing.py: test_nominal_sweep_in_under_two_minutes). For the chosen line the W-halved bandwidth at slow_hot is 61.25 GHz, above the full device's 60.94 GHz (doc/reports/arrangement-study.md), so the fault cannot fail the bandwidth row and its pending row states the listed miss.
    * - 9
      - k and winding capacitance have no independent check
      - medium
@@ -105,7 +105,7 @@ Findings of the second round
    * - 10
      - The coupling inside a section does not compensate.
      - The arrangement study chooses placement, winding order and sense on a six-section line with every coupling of the table.
-     - Issue 10. On one section the coupling bench shows the drawn sense losing against the reversed one (tests/test_bench_section.py, doc/reports/benches.md).
+     - The arrangement study's 592 runs (doc/reports/arrangement-study.md and its tables). The chosen line, c_input_nolast, gains 2.03 GHz of bandwidth and 0.050 dB at 20 GHz at slow_hot over the same netlist with every coupling zeroed. On one section the coupling bench shows the drawn sense losing against the reversed one (tests/test_bench_section.py, doc/reports/benches.md).
    * - 11
      - DC resistance alone hides the loss that the compensation exists for.
      - A skin-effect ladder in the inductor model, checked at 20 GHz against R(f) of the drawn strip.
@@ -113,15 +113,15 @@ Findings of the second round
    * - 12
      - A broadside TopMetal1 drain winding cannot pass LVS.
      - Only edge-coupled TopMetal2 arrangements whose test cell has passed drc and lvs are candidates.
-     - Issue 10.
+     - ind_pair_a, ind_pair_a_reversed and ind_pair_c (every candidate's winding pair) and the chosen sections lcsection_c and lcsection_last pass drc, lvs and pex in every ``signoff run`` of CI. tests/test_sizing.py holds the catalogue's cells to designs/dlc6/sizing.json.
    * - 13
      - VDDC = 0 V is no plain passive reference.
      - Rank by absolute figures with the drains on, and measure the compensation against the same netlist with every coupling zeroed.
-     - Issue 10. The eye bench reports VDDC on and off as two states (``--vddc both``).
+     - tests/test_study.py: the choice and the worst margin with unequal values in both orders, and the worth as couplings less couplings zeroed. The study reports VDDC at 0 V beside them and never ranks by it. The sp bench's ``--vddc off`` and the eye bench's ``--vddc both`` give the state that a user can measure.
    * - 14
      - The one-section coupling proof can pass without the coupling that compensates.
      - Every bench fails when its count of K lines differs from the table's row count, and the proof is repeated on two abutted sections and on the block.
-     - tests/test_bench_common.py: test_deck_with_one_row_missing_refused and test_write_deck_refuses_a_short_deck. Every bench writes its deck through that check. The proof on two abutted sections is issue 10.
+     - tests/test_bench_common.py: test_deck_with_one_row_missing_refused and test_write_deck_refuses_a_short_deck. Every bench writes its deck through that check. The study's decks go through the same check (tests/test_study.py: test_every_winding_of_the_netlist_is_in_the_table_and_one_row_missing_fails), and tests/test_study.py: test_study_and_drawing_agree_in_sense holds the sign of each coupling that the study uses to the coupling table of two abutted LcSections. The proof through ``signoff sim`` on two abutted sections of the chosen arrangement comes with the block (issue 15).
    * - 15
      - A 60 s sp budget cannot fit CI.
      - sp under 5 s, start-up under 3 min and eye under 4 min on the extracted block, and the drains-off eye by make target only.
@@ -129,4 +129,4 @@ Findings of the second round
    * - 16
      - Ls(6) has no next line winding and Lm(1) receives no injection.
      - A study variant without the last section's drain winding.
-     - Issue 10.
+     - Every candidate of the study has a _nolast variant. The chosen line is one (c_input_nolast), and lcsection_last draws its last section.

@@ -30,4 +30,8 @@ def cells():
         RppdTerm.for_resistance("rppd_term", 150, "2u"),
         MimArray(name="mim_array", w="5u", l="5u", columns=2, rows=2),
         LcSection(name="lcsection"),
+        # the chosen arrangement's section and its last section, at the chosen line's size
+        LcSection(name="lcsection_c", placement="input", w_device="12u", fingers=6, winding_length="162.975u",
+                  winding_span="40u", winding_gap="24u", next_gap="3u"),
+        LcSection(name="lcsection_last", drain=False, winding_length="162.975u", winding_span="40u", next_gap="3u"),
     ]

@@ -320,6 +320,10 @@ def write(path, data):
         handle, scratch = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        # mkstemp makes the file private, and sizing.json is for everyone to read
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(scratch, 0o666 & ~mask)
         os.replace(scratch, path)
     except OSError as error:
         raise SizingError(f"-o {path}: {error.strerror or error}") from None

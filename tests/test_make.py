@@ -30,7 +30,7 @@ def test_recipes_find_the_project_environment_first():
     assert path.split(":")[0] == str(ROOT / "build" / "venv" / "bin")
 
 
-@pytest.mark.parametrize("target", ["build", "extract", "views", "test", "signoff", "coupling"])
+@pytest.mark.parametrize("target", ["build", "extract", "views", "test", "signoff", "coupling", "study", "sizing"])
 def test_no_recipe_runs_a_bare_python(target):
     for line in make("-n", "-B", target).splitlines():
         assert not re.match(r"\s*python3?(\.\d+)?\s", line), line

@@ -38,6 +38,7 @@ def _devices(text):
     ("ct_side", "1.135u"),
     ("w_device", "twenty"),
     ("winding_length", "300uH"),
+    ("next_gap", "1.995u"),
 ])
 def test_refuses_field_past_its_limit(field, value):
     with pytest.raises((units.UnitError, CellError)) as error:
@@ -231,3 +232,47 @@ def test_abutted_sections_couple_across_the_boundary(section, drawn):
     own, next_line = pairs[("XPL1", "XPL2")], pairs[("XPL2", "XPL1_2")]
     assert abs(next_line) > 0.5 * abs(own)
     assert ("XNL2", "XNL1_2") in pairs
+
+
+# ARRANGEMENTS
+def test_placement_and_drain_flags_are_checked():
+    with pytest.raises(CellError, match="placement"):
+        LcSection(placement="middle")
+    with pytest.raises(CellError, match="drain = 'no'"):
+        LcSection(drain="no")
+
+
+def test_input_placement_puts_the_whole_device_at_the_input():
+    devices = _devices(LcSection(placement="input").spice())
+    nfets = [device for device in devices if "sg13_lv_nmos" in device]
+    assert sorted(device[2] for device in nfets) == ["INN", "INP"]
+    assert all("w=20u" in device for device in nfets)
+
+
+def test_section_without_drain_has_only_its_line_and_trims():
+    section = LcSection(drain=False)
+    assert section.ports == ("INP", "INN", "OUTP", "OUTN", "VSS")
+    devices = _devices(section.spice())
+    assert not [device for device in devices if "sg13_lv_nmos" in device or "rppd" in device]
+    assert {tuple(device[1:3]) for device in devices if "inductor2" in device} == {("INP", "OUTP"), ("INN", "OUTN")}
+    assert len([device for device in devices if "cap_cmim" in device]) == 4
+    assert [record["instance"] for record in section.windings()] == ["XPL1", "XNL1"]
+
+
+@pytest.mark.parametrize("fields", [{"placement": "input"}, {"drain": False},
+                                    {"placement": "input", "winding_gap": "24u", "w_device": "12u", "fingers": 6}])
+def test_arrangements_draw_their_ports_on_metal(fields):
+    section = LcSection(name="arranged", **fields)
+    names = {pin.name for pin in section.pins()}
+    assert names == set(section.ports)
+
+
+def test_pitch_of_todays_drawing_is_its_width(drawn, section):
+    _, cell = drawn
+    assert section.pitch == pytest.approx(cell.dbbox().width() * 1e-6, abs=1e-9)
+
+
+def test_pitch_follows_the_gaps():
+    wide = LcSection(winding_gap="24u", next_gap="3u")
+    assert wide.pitch == pytest.approx((2 * 78 + 24 + 3) * 1e-6)
+    assert LcSection(drain=False, next_gap="3u").pitch == pytest.approx((78 + 3) * 1e-6)

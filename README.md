@@ -2,7 +2,7 @@
 
 roblen is a Python library of typed layout primitives for the IHP SG13G2 1.2 V NMOS devices, and the blocks that we build from them. The first block is dlc6, a differential NMOS-only distributed loss-compensation line with six sections for the front end of an ADC-based wireline receiver. Each section is a pi of a TopMetal2 line winding between two shunt capacitances, which are mostly the gates of common-source sg13_lv_nmos devices. The drains feed a second winding that is magnetically coupled to the line winding, so at high frequency the drain current is coupled back into the line and makes up for its loss. The review of the design, with every finding and the test or run that covers it, is doc/design_review.rst. The first section's sign-off and coupling runs are in doc/reports/first-section.md, and the inductance model with its checks in doc/reports/inductance.md.
 
-This release holds the primitives, one differential section, LcSection, taken through layout, our own extraction and `signoff`, and the benches that the specification reads. The block itself is not built yet, so every row of its specification stands open in signoff/pending. The benches run on one section meanwhile, and their figures are in doc/reports/benches.md.
+This release holds the primitives, one differential section, LcSection, taken through layout, our own extraction and `signoff`, the benches that the specification reads, and dlc6's sizing. The arrangement study (doc/reports/arrangement-study.md) chose how the drain windings couple into the line, and `roblen size` wrote the result as designs/dlc6/sizing.json. The block itself is not built yet, so every row of its specification stands open in signoff/pending. The benches run on one section meanwhile, and their figures are in doc/reports/benches.md.
 
 ## Cells
 
@@ -15,11 +15,14 @@ The ports are listed in their schematic order. Their layers and positions as dra
 | guardring | closed p+ substrate ring on Activ and Metal1 | VSS |
 | ind_octagon, ind_hairpin | one-turn TopMetal2 winding in its own IND region | LA LB VSS |
 | ind_pair | two edge-coupled hairpins with a Metal1 shield | A1 B1 A2 B2 VSS |
+| ind_pair_a, ind_pair_a_reversed, ind_pair_c | the arrangement study's winding pairs at the sized line's hairpin: 4 um apart, the same with the second winding reversed, and 3 um apart | A1 B1 A2 B2 VSS |
 | ind_serpentine | a meander winding, kept as a primitive | LA LB VSS |
 | rppd_term | kit rppd with contacts and guard ring | A B VSS |
 | mim_array | cap_cmim units with shared plates | PLUS MINUS |
 | shield | patterned Metal1 strips tied to VSS | VSS |
-| lcsection | one differential pi-section of dlc6 | INP INN OUTP OUTN VDDC VSS |
+| lcsection | one differential pi-section of dlc6, half of the device at each end of the line winding | INP INN OUTP OUTN VDDC VSS |
+| lcsection_c | a section of the chosen arrangement: the whole device at the input end, the drain winding 24 um from the line winding | INP INN OUTP OUTN VDDC VSS |
+| lcsection_last | the chosen arrangement's last section, a line winding and its trims without drain winding or device | INP INN OUTP OUTN VSS |
 
 Every cell is a frozen dataclass whose fields take SI numbers or SPICE strings ("2u", "265p", "1.5k"). A field checks its unit, the kit's minimum and a maximum, and snaps lengths to the 5 nm grid. Each cell writes its own `spice()`, `gds()` and `lef()`, and the schematic is written from the dataclass, apart from the layout. `pins()` lists every port as drawn (below).
 
@@ -87,6 +90,14 @@ Each figure was compared at one point with a result found another way:
 | power_mw | V times I read from the .op output, and V^2/R by hand | tests/test_op.py |
 | rise_ps | a single-pole RC low-pass, 2.2 RC; a waveform whose rise and fall differ catches a swapped edge | tests/test_eye.py |
 
+## Sizing
+
+`roblen size --sections 6 --z0 50 --bw 20e9` sizes the line in the arrangement that the study chose (`--arrangement`, default c_input_nolast) for a Bragg frequency of 60 GHz (`--fc`). It solves the hairpin's arm for the section inductance L = 2 Z0/wc, the line winding and its TopMetal1 strap to the next section together, and sets C = 2/(wc Z0) with trim capacitors over the gates, the windings and the wiring. It prints, per section, L, C, R at DC and at the band edge, gm, W, Ls, Rt, both trims and every k with its sign, then the reference's equations as estimates (Z0, wc, Zpi, Av, alpha and the optimum section count, and the compensation gain Ac with its zero and pole), and S11, S22 and ripple of the ideal lossless ladder with half-section ends. `--sweep` runs the six-section line in ngspice, with every coupling of the table and with them zeroed, at slow_hot, fast_cold and fast_hot for Rt of 100, 150 and 200 Ohm. It keeps the termination that the study's rule picks and prints the slow_hot bandwidth with VDDC at 0 V and with W halved. sizing.json holds the inputs, the arrangement, the line's drawn sizes, every section's values and windings, and the coupling table. Each key carries its unit (l_h, c_f, w_m).
+
+A zero, negative or garbled section count, impedance or bandwidth, fewer than 2 or more than 40 sections, a bandwidth or Bragg frequency above the highest one that the device and winding capacitance allow, a bandwidth at or above the Bragg frequency, an unknown arrangement and an ngspice failure in the sweep each give one line that names the input and a non-zero exit. sizing.json is written under a temporary name and renamed, so a refusal leaves an earlier file as it was. The nominal command takes about 2 s, and with `--sweep --jobs 2` about a minute.
+
+`roblen study` runs the arrangement study: every candidate line (`--arrangements`) at every Bragg frequency (`--fc`) and every locked corner, with the drains on, with every coupling zeroed, with VDDC at 0 V and with W halved. Each run is the sp bench, and for the drains-on line also the op bench, started as `signoff sim` starts them, with the corner's header, in a folder of its own and with one ngspice thread. `make study` writes the tables of doc/reports/arrangement-study-tables.md, and `make sizing` writes designs/dlc6/sizing.json.
+
 ## Set-up on a fresh machine
 
 The main job installs what it needs, builds every view from source, runs the tests and the whole sign-off, and then every bench on one section at every corner (`make section coupling`):
@@ -138,3 +149,5 @@ The picture of lcsection was drawn with
 | coupling | runs the coupling bench on lcsection at every corner, with the table's k, k = 0 and every k reversed |
 | section | runs sp, noise, startup, op and eye on the line at every corner, on the views that build and extract wrote (LINE=lcsection and VG=0.6 until the block is drawn; CORES=2) |
 | eye | runs the 2^15-1 eye with VDDC on and off at every corner, about 35 min a run on one section |
+| study | runs the arrangement study and writes its tables (CORES workers) |
+| sizing | writes designs/dlc6/sizing.json with the ngspice sweep |
