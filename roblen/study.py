@@ -590,7 +590,8 @@ def study_jobs(lines, corner_table, variants, out):
 def organise(results):
     """{label: {variant: {corner: figures}}} from the run results."""
     table = {}
-    for (label, corner, variant), figures in results.items():
+    # sorted, because the runs finish in any order and the files written from them must not change with it
+    for (label, corner, variant), figures in sorted(results.items()):
         table.setdefault(label, {}).setdefault(variant, {})[corner] = figures
     return table
 
