@@ -85,8 +85,9 @@ def compensation(frequency, k, l_h, gm, z0):
 
 # IDEAL LADDER
 
-def ladder_s(frequency, sections, l_h, c_f, z0_port=50.0):
-    """S11, S21 and S22 of the lossless pi ladder with half-section ends, C/2, L, C, ..., L, C/2, between z0_port."""
+def ladder_s(frequency, sections, l_h, c_f, z0_port=50.0, feed_ohm=None):
+    """S11, S21 and S22 of the lossless pi ladder with half-section ends, C/2, L, C, ..., L, C/2, between z0_port,
+    with the bias feed as a shunt resistance at the output."""
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
     one = np.ones_like(s)
@@ -103,6 +104,8 @@ def ladder_s(frequency, sections, l_h, c_f, z0_port=50.0):
     for _ in range(sections):
         for part in (shunt_half, series, shunt_half):
             total = times(total, part)
+    if feed_ohm:
+        total = times(total, (one, zero, one / feed_ohm, one))
     a, b, c, d = total
     z = z0_port
     denominator = a + b / z + c * z + d
@@ -112,10 +115,10 @@ def ladder_s(frequency, sections, l_h, c_f, z0_port=50.0):
     return s11, s21, s22
 
 
-def ladder_figures(sections, l_h, c_f, z0_port=50.0):
+def ladder_figures(sections, l_h, c_f, z0_port=50.0, feed_ohm=None):
     """Worst |S11| and |S22| to 15 GHz in dB, and the ripple of |S21| from 1 to 20 GHz, of the ideal ladder."""
     frequency = np.arange(1, 601) * 0.1e9
-    s11, s21, s22 = ladder_s(frequency, sections, l_h, c_f, z0_port)
+    s11, s21, s22 = ladder_s(frequency, sections, l_h, c_f, z0_port, feed_ohm)
     match = frequency <= MATCH_HZ * (1 + 1e-9)
     band = (frequency >= RIPPLE_LOW_HZ * (1 - 1e-9)) & (frequency <= RIPPLE_HIGH_HZ * (1 + 1e-9))
     level = 20 * np.log10(np.abs(s21[band]))
@@ -294,7 +297,8 @@ def record(line, z0, bw, fc):
                       "fc_hz": bragg_hz(l_h, c_f), "zpi_at_bw_ohm": zpi, "av_at_bw": av,
                       "alpha_np": alpha, "n_opt": optimum_sections(alpha, alpha),
                       "ac_at_bw": abs(value), "ac_zero_hz": zero, "ac_pole_hz": pole, "k_across": k_across},
-        "ladder": ladder_figures(line.sections, l_h, c_f, z0),
+        # the block has no pads, and its two feeds sit one at each output
+        "ladder": ladder_figures(line.sections, l_h, c_f, z0, line.feed_ohm),
         "sweep": None,
     }
 
@@ -460,7 +464,8 @@ def report(data):
               f"|Ac| = {reference['ac_at_bw']:.3f} at the band edge, zero {reference['ac_zero_hz'] / 1e9:.4g} GHz, "
               f"pole {reference['ac_pole_hz'] / 1e9:.4g} GHz",
               "",
-              "ideal ladder with half-section ends (lossless, between z0 ports):",
+              "ideal ladder with half-section ends and the bias feed at the output (lossless, between z0 ports, "
+              "no pads):",
               f"  |S11| to 15 GHz {ladder_values['s11_15g_db']:.2f} dB, |S22| to 15 GHz "
               f"{ladder_values['s22_15g_db']:.2f} dB, ripple to 20 GHz {ladder_values['ripple_db']:.3f} dB"]
     result = data.get("sweep")

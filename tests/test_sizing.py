@@ -81,6 +81,16 @@ def test_ladder_s11_against_the_image_parameters():
     assert np.allclose(s11, s22, atol=1e-9)
 
 
+def test_feed_at_the_output_by_hand():
+    l_h, c_f = sizing.line_lc(50.0, 60e9)
+    frequency = np.array([1e6])
+    _, plain, _ = sizing.ladder_s(frequency, 6, l_h, c_f, 50.0)
+    _, fed, _ = sizing.ladder_s(frequency, 6, l_h, c_f, 50.0, feed_ohm=2000.0)
+    # a shunt R between 50 ohm ports passes 2 / (2 + 50 / R)
+    assert abs(plain[0]) == pytest.approx(1.0, abs=1e-6)
+    assert abs(fed[0]) == pytest.approx(2 / (2 + 50 / 2000), abs=1e-6)
+
+
 def test_ladder_is_matched_where_zpi_meets_the_ports():
     l_h, c_f = sizing.line_lc(45.0, 40e9)
     where = 40e9 * math.sqrt(1 - (45.0 / 50.0) ** 2)
@@ -123,6 +133,7 @@ def test_gm_outside_the_table_is_refused(current):
     (["--z0", "0"], "--z0"),
     (["--z0", "-50"], "--z0"),
     (["--z0", "9.99"], "--z0"),
+    (["--z0", "200.01"], "--z0"),
     (["--z0", "fifty"], "--z0"),
     (["--bw", "0"], "--bw"),
     (["--bw", "60e9"], "--bw"),

@@ -157,8 +157,8 @@ def test_a_node_above_its_capacitance_is_refused():
 # SENSE AGAINST THE DRAWING
 
 def _abutted_sections(section):
-    """The windings of two abutted sections of today's drawing, the second shifted by the cell's width."""
-    width = section.gds().dbbox().width()
+    """The windings of two abutted sections as drawn, the second shifted by the section's pitch."""
+    width = section.pitch * 1e6
     records = []
     for number, shift in ((1, 0.0), (2, width)):
         nets = {port: f"{port}{number}" for port in section.ports}
@@ -176,10 +176,18 @@ def _k(table, first, second):
     raise AssertionError(f"no pair {first}-{second}")
 
 
-@pytest.mark.parametrize("reversed_drain, name", [(False, "a"), (True, "a_reversed")])
-def test_study_and_drawing_agree_in_sense(reversed_drain, name):
-    drawn = _abutted_sections(LcSection(drain_reversed=reversed_drain))
-    line = study.Line(study.arrangement(name), arm_um=300.0, span_um=60.0)
+CHOSEN = {"placement": "input", "w_device": "12u", "fingers": 6, "winding_length": "162.975u",
+          "winding_span": "40u", "winding_gap": "24u", "next_gap": "3u"}
+
+
+@pytest.mark.parametrize("fields, name, arm, span", [
+    ({}, "a", 300.0, 60.0),
+    ({"drain_reversed": True}, "a_reversed", 300.0, 60.0),
+    (CHOSEN, "c_input", 162.975, 40.0),
+])
+def test_study_and_drawing_agree_in_sense(fields, name, arm, span):
+    drawn = _abutted_sections(LcSection(**fields))
+    line = study.Line(study.arrangement(name), arm_um=arm, span_um=span)
     table = line.coupling_table()
 
     inside_drawn = _k(drawn, "XS1PL1", "XS1PL2")
@@ -190,6 +198,11 @@ def test_study_and_drawing_agree_in_sense(reversed_drain, name):
     assert math.copysign(1, across_study) == math.copysign(1, across_drawn)
     # same hairpins and gaps, so the same k to a few percent
     assert inside_study == pytest.approx(inside_drawn, rel=0.03)
+    assert across_study == pytest.approx(across_drawn, rel=0.03)
+
+
+def test_pitch_of_todays_drawing_is_its_width():
+    assert LcSection().pitch == pytest.approx(LcSection().gds().dbbox().width() * 1e-6, abs=1e-9)
 
 
 def test_reversing_the_drain_winding_flips_both_senses():

@@ -32,7 +32,7 @@ The winding pairs ind_pair_a, ind_pair_a_reversed and ind_pair_c, at the hairpin
 
 ## Runs
 
-`roblen study --arrangements a,a_reversed,b,c,c_input,a_nolast,a_reversed_nolast,b_nolast,c_nolast,c_input_nolast --fc 30e9,45e9,60e9,75e9 --jobs 8 --out build/study` on commit 3bdbae7 (as `make study` runs it) made 592 runs and every figure below. doc/reports/arrangement-study-tables.md was generated from them, with a line for each candidate and size and every figure of every candidate at 60 GHz, for the drains on, the couplings zeroed, VDDC at 0 V and W halved. Three lines could not be drawn at 75 GHz, c_input, b_nolast and c_input_nolast. With the whole device at one end, the input lead already holds 42.7 to 45.7 fF without a trim, above half a section's 42.4 fF.
+`roblen study --arrangements a,a_reversed,b,c,c_input,a_nolast,a_reversed_nolast,b_nolast,c_nolast,c_input_nolast --fc 30e9,45e9,60e9,75e9 --jobs 8 --out build/study` on commit 3bdbae7 (`make study CORES=8`) made 592 runs and every figure below. doc/reports/arrangement-study-tables.md was generated from them, with a line for each candidate and size and every figure of every candidate at 60 GHz, for the drains on, the couplings zeroed, VDDC at 0 V and W halved. Three lines could not be drawn at 75 GHz, c_input, b_nolast and c_input_nolast. With the whole device at one end, the input lead already holds 42.7 to 45.7 fF without a trim, above half a section's 42.4 fF.
 
 ## What the study shows
 
@@ -81,7 +81,7 @@ Lm(1) receives no injection, because no section lies before it. Ls(6) has no nex
 
 ## The termination
 
-`roblen size --sections 6 --z0 50 --bw 20e9 --sweep --jobs 8` (as `make sizing` runs it, on the working tree of commit 3bdbae7 with the study's tables) ran the chosen line with Rt of 100, 150 and 200 Ohm at slow_hot, fast_cold and fast_hot. It kept 200 Ohm by the same rule, because the power at fast_hot is the worst margin and the larger drop over Rt lowers it from 17.77 to 17.52 mW. The bandwidth moved by less than 0.06 GHz over the three. Rt = 100 Ohm gave the lowest ripple at every corner (0.271 dB against 0.541 dB at fast_cold), so it is the choice if the power margin is ever not the worst. With Rt = 200 Ohm the sweep printed 60.92 GHz at slow_hot, 58.95 GHz with the couplings zeroed, 53.12 GHz with VDDC at 0 V and 61.36 GHz with W halved.
+`make sizing CORES=8` on commit a782cd7 (`roblen size --sections 6 --z0 50 --bw 20e9 --sweep`) ran the chosen line with Rt of 100, 150 and 200 Ohm at slow_hot, fast_cold and fast_hot. It kept 200 Ohm by the same rule, because the power at fast_hot is the worst margin and the larger drop over Rt lowers it from 17.77 to 17.52 mW. The bandwidth moved by less than 0.06 GHz over the three. Rt = 100 Ohm gave the lowest ripple at every corner (0.271 dB against 0.541 dB at fast_cold), so it is the choice if the power margin is ever not the worst. With Rt = 200 Ohm the sweep printed 60.92 GHz at slow_hot, 58.95 GHz with the couplings zeroed, 53.12 GHz with VDDC at 0 V and 61.36 GHz with W halved.
 
 ## What the study did not do
 
