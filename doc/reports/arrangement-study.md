@@ -81,7 +81,7 @@ Lm(1) receives no injection, because no section lies before it. Ls(6) has no nex
 
 ## The termination
 
-`make sizing CORES=8` on commit a782cd7 (`roblen size --sections 6 --z0 50 --bw 20e9 --sweep`) ran the chosen line with Rt of 100, 150 and 200 Ohm at slow_hot, fast_cold and fast_hot. It kept 200 Ohm by the same rule, because the power at fast_hot is the worst margin and the larger drop over Rt lowers it from 17.77 to 17.52 mW. The bandwidth moved by less than 0.06 GHz over the three. Rt = 100 Ohm gave the lowest ripple at every corner (0.271 dB against 0.541 dB at fast_cold), so it is the choice if the power margin is ever not the worst. With Rt = 200 Ohm the sweep printed 60.92 GHz at slow_hot, 58.95 GHz with the couplings zeroed, 53.12 GHz with VDDC at 0 V and 61.36 GHz with W halved.
+`make sizing CORES=8` on commits a782cd7 and 79ebc93 (`roblen size --sections 6 --z0 50 --bw 20e9 --sweep`), which wrote the same sweep, ran the chosen line with Rt of 100, 150 and 200 Ohm at slow_hot, fast_cold and fast_hot. It kept 200 Ohm by the same rule, because the power at fast_hot is the worst margin and the larger drop over Rt lowers it from 17.77 to 17.52 mW. The bandwidth moved by less than 0.06 GHz over the three. Rt = 100 Ohm gave the lowest ripple at every corner (0.271 dB against 0.541 dB at fast_cold), so it is the choice if the power margin is ever not the worst. With Rt = 200 Ohm the sweep printed 60.92 GHz at slow_hot, 58.95 GHz with the couplings zeroed, 53.12 GHz with VDDC at 0 V and 61.36 GHz with W halved.
 
 ## What the study did not do
 
