@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import coupling, inductance, kit, units
@@ -28,8 +28,7 @@ BENCH_TIMEOUT_S = 600
 # WINDING DRAWING, um, as CoupledInductor draws a hairpin
 OVERHANG_UM = 1.0
 WINDING_BASE_UM = 40.0      # lower edge of the IND regions above the axis
-STRAP_Y_UM = 30.0           # TopMetal1 strap that joins Lm(i) to Lm(i+1) under Ls(i)
-STRAP_WIDTH_UM = 8.0
+STRAP_WIDTH_UM = 8.0        # TopMetal1 strap that joins Lm(i) to Lm(i+1) under Ls(i)
 
 # PARASITIC CAPACITANCE
 # TopMetal2 over the patterned Metal1 shield, fitted to the extracted ind_pair and lcsection windings
@@ -64,8 +63,6 @@ class Arrangement:
     next_gap_um: float = 4.6        # Ls(i) to Lm(i+1), as two abutted LcSections draw it
     last_drain: bool = True         # False: no device or Ls in the last section, its current in 1 to N-1
 
-
-PLACEMENTS = ("ends", "input")
 
 CANDIDATES = {
     "a": Arrangement("a", "half of W at each end of Lm(i), Ls(i) beside Lm(i) as drawn today"),
@@ -181,7 +178,7 @@ class Line:
         return kit.RSH_TM2 * length / self.width_um
 
     def section_h(self):
-        """Lm with its share of the strap; the interior sections carry one strap each."""
+        """Lm and one strap. The line holds one strap fewer than windings, so its last section is short by one."""
         return self.winding_h() + self.strap_h()
 
     def device_w(self, index):

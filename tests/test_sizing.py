@@ -23,6 +23,23 @@ def run(arguments, capsys):
     return code, captured.out, captured.err
 
 
+def differences(first, second, path="", tolerance=1e-8):
+    """The paths at which two JSON values differ, floats by more than a relative tolerance.
+
+    sizing.json keeps ten digits, and a line made again from them moves the last of them."""
+    if isinstance(first, float) and isinstance(second, float):
+        close = abs(first - second) <= tolerance * max(abs(first), abs(second))
+        return [] if close else [f"{path}: {first!r} != {second!r}"]
+    if isinstance(first, dict) and isinstance(second, dict):
+        found = [f"{path}/{key}" for key in set(first) ^ set(second)]
+        for key in set(first) & set(second):
+            found += differences(first[key], second[key], f"{path}/{key}")
+        return found
+    if isinstance(first, list) and isinstance(second, list) and len(first) == len(second):
+        return [found for index, (a, b) in enumerate(zip(first, second)) for found in differences(a, b, f"{path}/{index}")]
+    return [] if first == second else [f"{path}: {first!r} != {second!r}"]
+
+
 # REFERENCE EQUATIONS
 
 def test_line_lc_gives_z0_and_the_bragg_frequency():
@@ -198,7 +215,7 @@ def test_sizing_round_trips(tmp_path, capsys):
     data = sizing.load(out)
     line = sizing.line_from(data)
     again = sizing.record(line, 50.0, 20e9, sizing.DEFAULT_FC_HZ)
-    assert json.loads(json.dumps(again)) == data
+    assert differences(json.loads(json.dumps(again)), data) == []
 
 
 def test_every_key_carries_its_unit(tmp_path, capsys):
@@ -288,7 +305,7 @@ def test_committed_design_is_the_command_s_output(capsys, tmp_path):
     inputs = design["inputs"]
     again = sizing.record(sizing.line_from(design), inputs["z0_ohm"], inputs["bw_hz"], inputs["fc_hz"])
     again["sweep"] = design["sweep"]
-    assert json.loads(json.dumps(again)) == design
+    assert differences(json.loads(json.dumps(again)), design) == []
 
 
 def test_committed_design_is_the_chosen_arrangement_of_the_study():
@@ -317,3 +334,13 @@ def test_catalogue_holds_the_design_s_winding_pair():
     assert pair.length == pytest.approx(design["line"]["arm_m"], abs=1e-9)
     assert pair.span == pytest.approx(design["line"]["span_m"], abs=1e-9)
     assert pair.gap == pytest.approx(design["arrangement"]["next_gap_m"], abs=1e-9)
+
+
+def test_a_design_that_moved_is_caught():
+    design = sizing.load(DESIGN)
+    moved = json.loads(json.dumps(design))
+    moved["line"]["c_f"] *= 1 + 1e-6
+    inputs = design["inputs"]
+    again = sizing.record(sizing.line_from(moved), inputs["z0_ohm"], inputs["bw_hz"], inputs["fc_hz"])
+    again["sweep"] = design["sweep"]
+    assert any(path.startswith("/line/c_f") for path in differences(json.loads(json.dumps(again)), design))
