@@ -233,6 +233,10 @@ def size(sections, z0, bw, arrangement_name=DEFAULT_ARRANGEMENT, fc=DEFAULT_FC_H
     if bw >= fc:
         raise SizingError(f"--bw {bw:g} Hz lies at or above the line's Bragg frequency of {fc:g} Hz")
     line = design_line(arrangement_name, sections=sections, z0=z0, fc=fc, **values)
+    try:
+        line.check()
+    except study.StudyError as error:
+        raise SizingError(f"--fc {fc:g} Hz: {error}") from None
     return line, record(line, z0, bw, fc)
 
 
