@@ -6,7 +6,7 @@ ROBLEN = $(PYTHON) -m roblen.cli
 SYSTEM_PATH := $(subst $(abspath $(VENV))/bin:,,$(PATH))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export VIRTUAL_ENV := $(abspath $(VENV))
-EXTRACTED = ind_octagon ind_hairpin ind_pair ind_pair_a ind_pair_a_reversed ind_pair_c ind_serpentine lcsection lcsection_c lcsection_last
+EXTRACTED = ind_octagon ind_hairpin ind_pair ind_pair_a ind_pair_a_reversed ind_pair_c ind_serpentine lcsection lcsection_c
 
 .PHONY: all setup build extract views test signoff coupling section eye study sizing clean
 

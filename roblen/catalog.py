@@ -20,18 +20,17 @@ def cells():
         CoupledInductor(name="ind_pair", shape="hairpin", width="8u", length="200u", span="60u",
                         pair=True, gap="4u", shield=True),
         # the arrangement study's winding pairs, at the chosen line's size
-        CoupledInductor(name="ind_pair_a", shape="hairpin", width="8u", length="175.06u", span="40u",
+        CoupledInductor(name="ind_pair_a", shape="hairpin", width="8u", length="196.885u", span="40u",
                         pair=True, gap="4u", shield=True),
-        CoupledInductor(name="ind_pair_a_reversed", shape="hairpin", width="8u", length="175.06u", span="40u",
+        CoupledInductor(name="ind_pair_a_reversed", shape="hairpin", width="8u", length="196.885u", span="40u",
                         pair=True, gap="4u", reversed=(False, True), shield=True),
-        CoupledInductor(name="ind_pair_c", shape="hairpin", width="8u", length="162.975u", span="40u",
+        CoupledInductor(name="ind_pair_c", shape="hairpin", width="8u", length="183.38u", span="40u",
                         pair=True, gap="3u", shield=True),
         CoupledInductor(name="ind_serpentine", shape="serpentine", width="8u", length="100u", span="20u", legs=4),
         RppdTerm.for_resistance("rppd_term", 150, "2u"),
         MimArray(name="mim_array", w="5u", l="5u", columns=2, rows=2),
         LcSection(name="lcsection"),
-        # the chosen arrangement's section and its last section, at the chosen line's size
-        LcSection(name="lcsection_c", placement="input", w_device="12u", fingers=6, winding_length="162.975u",
+        # a section of the chosen arrangement, at the chosen line's size
+        LcSection(name="lcsection_c", placement="input", w_device="10u", fingers=5, winding_length="183.38u",
                   winding_span="40u", winding_gap="24u", next_gap="3u"),
-        LcSection(name="lcsection_last", drain=False, winding_length="162.975u", winding_span="40u", next_gap="3u"),
     ]

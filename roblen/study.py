@@ -30,17 +30,18 @@ OVERHANG_UM = 1.0
 WINDING_BASE_UM = 40.0      # lower edge of the IND regions above the axis
 STRAP_WIDTH_UM = 8.0        # TopMetal1 strap that joins Lm(i) to Lm(i+1) under Ls(i)
 
-# PARASITIC CAPACITANCE
-# TopMetal2 over the patterned Metal1 shield, fitted to the extracted ind_pair and lcsection windings
-# (11.4 and 11.9 aF/um2 on the outer halves). The strap's figure is an estimate for TopMetal1, which
-# sits about half as high over Metal1, and is not from an extraction.
-TM2_AREA_F_PER_UM2 = 11.6e-18
+# PARASITIC CAPACITANCE, from roblen extract of ind_pair_a, ind_pair_c and lcsection_c
+TM2_AREA_F_PER_UM2 = 11.34e-18     # TopMetal2 over the Metal1 shield, the pairs' outer halves
+# TopMetal1 lies 4.57 um over Metal1 where TopMetal2 lies 9.37 um (Process Specification, section 2.16),
+# so the strap is taken at twice TopMetal2's figure. No extracted cell holds a strap yet.
 TM1_AREA_F_PER_UM2 = 23e-18
-LATERAL_F_PER_UM_AT_4U = 30e-18   # between facing arms 4 um apart, from the same extractions
-LATERAL_EXPONENT = 0.8
-GATE_WIRING_F = 5e-15       # gate stack and pair wiring per device end
-DRAIN_WIRING_F = 10e-15     # Metal3 drain track
-TERMINATION_WIRING_F = 3e-15
+LATERAL_F_PER_UM = ((3.0, 34.5e-18), (4.0, 29.9e-18), (24.0, 0.86e-18))  # facing arms, by gap in um
+SHADOW = 0.8                       # of the capacitance between facing arms, what each loses to VSS
+TRIM_WIRING_F = 4.1e-15            # trim strap and stack on each lead
+GATE_WIRING_F = 5.9e-15            # gate stack and pair wiring per device end
+GATE_DRAIN_F = 1.0e-15             # a device end's lead to its drain track
+DRAIN_WIRING_F = 16.6e-15          # Metal3 drain track and stacks
+TERMINATION_WIRING_F = 4.0e-15
 
 # DEVICES
 CGG_F_PER_M = 1.5e-9        # gate capacitance with its Miller part, for the trim estimate only
@@ -203,7 +204,15 @@ class Line:
         return self.width_um * (self.arm_um + 4.0) + self.width_um * self.metal_width_um / 2
 
     def lateral_f(self, gap_um):
-        return LATERAL_F_PER_UM_AT_4U * (4.0 / gap_um) ** LATERAL_EXPONENT * self.arm_um
+        """Capacitance between two facing arms, log-log between the extracted gaps and along their end slopes."""
+        table = LATERAL_F_PER_UM
+        if gap_um <= 0:
+            raise StudyError(f"a gap of {gap_um} um between windings")
+        pairs = list(zip(table, table[1:]))
+        (low_gap, low_c), (high_gap, high_c) = next(
+            ((low, high) for low, high in pairs if gap_um <= high[0]), pairs[-1])
+        slope = math.log(high_c / low_c) / math.log(high_gap / low_gap)
+        return low_c * (gap_um / low_gap) ** slope * self.arm_um
 
     def strap_area_um2(self):
         return self.strap_um * STRAP_WIDTH_UM
@@ -217,28 +226,57 @@ class Line:
         start, end = self.lead_nets(side, index)
         return [(net, width) for net, width in zip((start, end), self.gate_widths(index)) if width > 0]
 
-    def lead_parasitics(self, side="P"):
-        """Capacitance to VSS at each lead net of a side besides gates and trims."""
-        values = {}
+    def capacitances(self, side="P"):
+        """Every wiring capacitance of a side, {(net, net): F}, VSS second."""
+        found = {}
+
+        def add(first, second, value):
+            key = (first, second) if second == "VSS" or (first != "VSS" and first < second) else (second, first)
+            found[key] = found.get(key, 0.0) + value
+
+        half = TM2_AREA_F_PER_UM2 * self.half_area_um2()
+        strap = TM1_AREA_F_PER_UM2 * self.strap_area_um2() / 2
         for index in range(1, self.sections + 1):
-            for net in self.lead_nets(side, index):
-                values[net] = values.get(net, 0.0) + TM2_AREA_F_PER_UM2 * self.half_area_um2()
+            start, end = self.lead_nets(side, index)
+            for net in (start, end):
+                add(net, "VSS", half + TRIM_WIRING_F)
+            if index < self.sections:
+                for net in (end, self.lead_nets(side, index + 1)[0]):
+                    add(net, "VSS", strap)
+            if not self.has_drain(index):
+                continue
+            drain, tail = f"D{side}{index}", f"T{side}{index}"
             for net, _ in self.gate_ends(side, index):
-                values[net] += GATE_WIRING_F
-        for position in range(1, self.sections):
-            for half in "AB":
-                values[lead(side, position, half, self.sections)] += TM1_AREA_F_PER_UM2 * self.strap_area_um2() / 2
-        return values
+                add(net, "VSS", GATE_WIRING_F)
+                add(net, drain, GATE_DRAIN_F)
+            add(drain, "VSS", half + DRAIN_WIRING_F)
+            add(tail, "VSS", half + TERMINATION_WIRING_F)
+
+            # facing arms: Lm(i) output half to Ls(i), Ls(i) to Lm(i+1) input half
+            near, far = (tail, drain) if self.arrangement.drain_reversed else (drain, tail)
+            facing = [(end, near, self.lateral_f(self.arrangement.line_gap_um))]
+            if index < self.sections:
+                facing.append((far, self.lead_nets(side, index + 1)[0], self.lateral_f(self.arrangement.next_gap_um)))
+            for first, second, value in facing:
+                add(first, second, value)
+                add(first, "VSS", -SHADOW * value)
+                add(second, "VSS", -SHADOW * value)
+        return found
 
     def trims(self, side="P"):
         """Trim capacitance at each lead net of a side, which brings it to half a section's capacitance."""
-        gates = {}
+        loads = {}
         for index in range(1, self.sections + 1):
+            for net in self.lead_nets(side, index):
+                loads.setdefault(net, 0.0)
             for net, width in self.gate_ends(side, index):
                 # sized for the design's device, so the W-halved line keeps the design's trims
-                gates[net] = gates.get(net, 0.0) + width / self.w_scale
-        return {net: self.c_f / 2 - value - CGG_F_PER_M * gates.get(net, 0.0)
-                for net, value in self.lead_parasitics(side).items()}
+                loads[net] += CGG_F_PER_M * width / self.w_scale
+        for (first, second), value in self.capacitances(side).items():
+            for net in (first, second):
+                if net in loads:
+                    loads[net] += value
+        return {net: self.c_f / 2 - value for net, value in loads.items()}
 
     def check(self):
         for net, value in self.trims().items():
@@ -272,27 +310,19 @@ class Line:
                 for number, (net, width) in enumerate(self.gate_ends(side, index)):
                     lines.append(self._device(f"XM{side}{index}{'AB'[number]}", drain, net, width))
                 lines += termination.spice_lines(f"{side}{index}", {"A": tail, "B": top, "VSS": "VSS"})
-                half = TM2_AREA_F_PER_UM2 * self.half_area_um2()
-                wiring += [((drain, "VSS"), DRAIN_WIRING_F + half), ((tail, "VSS"), TERMINATION_WIRING_F + half)]
-
-                # facing arms: Lm(i) output half to Ls(i), Ls(i) to Lm(i+1) input half
-                near, far = (tail, drain) if self.arrangement.drain_reversed else (drain, tail)
-                wiring.append(((self.lead_nets(side, index)[1], near), self.lateral_f(self.arrangement.line_gap_um)))
-                if index < self.sections:
-                    wiring.append(((far, self.lead_nets(side, index + 1)[0]),
-                                   self.lateral_f(self.arrangement.next_gap_um)))
-            trims = self.trims(side)
-            for net, value in self.lead_parasitics(side).items():
-                wiring.append(((net, "VSS"), value))
-                if trims[net] > 1e-17:
-                    lines += self._trim(net, net, trims[net])
+            for net, value in self.trims(side).items():
+                if value > 1e-17:
+                    lines += self._trim(net, net, value)
             for position in range(1, self.sections):
                 first, second = lead(side, position, "A", self.sections), lead(side, position, "B", self.sections)
                 lines += [f"RS{side}{position} {first} S{side}{position} rtm1 r={{{self.strap_ohm():.6g}*rsh_tm1/0.018}}",
                           f"LS{side}{position} S{side}{position} {second} {units.format_si(self.strap_h())}"]
+            wiring += list(self.capacitances(side).items())
 
         lines += self._bias()
         for number, ((first, second), value) in enumerate(wiring, start=1):
+            if value <= 0:
+                raise StudyError(f"the wiring capacitance from {first} to {second} comes to {value * 1e15:.3g} fF")
             lines.append(f"CW{number} {first} {second} {value * 1e15:.4f}f")
         lines.append(".model rtm1 r tc1=0.0037 tnom=27")
         lines.append(f".ends {CELL}")
@@ -496,6 +526,9 @@ def run_many(jobs, workers, failures=None):
 
 # ROWS AND THE CHOICE
 
+ZERO_LIMIT_SCALE = 10.0
+
+
 @dataclass(frozen=True)
 class Row:
     name: str
@@ -505,8 +538,12 @@ class Row:
     stretch: bool = False
 
     def margin(self, value):
-        """Margin in units of the limit (dB where the limit is 0), positive when the row holds."""
-        scale = abs(self.limit) or 1.0
+        """Margin in units of the limit, positive when the row holds.
+
+        A row whose limit is 0 dB, the return loss to 60 GHz, is counted on the 10 dB of its 15 GHz row, so that
+        a line a fraction of a dB from reflecting all that reaches it has little margin.
+        """
+        scale = abs(self.limit) or ZERO_LIMIT_SCALE
         return (value - self.limit) / scale if self.sense == "min" else (self.limit - value) / scale
 
 
@@ -548,8 +585,10 @@ def worth(figures_on, figures_zeroed):
             figures_on["sdd21_20g_db"] - figures_zeroed["sdd21_20g_db"])
 
 
-# worst margins within one step of each other are equal, and the compensation's worth decides
-MARGIN_STEP = 0.01
+# Worst margins within 2 % of the limit of the best one are equal, and the compensation's worth decides. The
+# study's capacitance and strap estimates move the figures by more than that (0.4 mW of power, 0.2 dB of
+# return loss to 60 GHz).
+MARGIN_TOLERANCE = 0.02
 
 
 def choose(candidates, rows_, worth_corner="slow_hot"):
@@ -559,14 +598,22 @@ def choose(candidates, rows_, worth_corner="slow_hot"):
     candidates maps a name to {"on": {corner: figures}, "zeroed": {corner: figures}}. Returns the name, or None
     when no candidate holds every binding row.
     """
-    best, best_key = None, None
+    holding = {}
     for name, result in candidates.items():
         margin = worst(rows_, result["on"])[0]
-        if margin < 0:
+        if margin >= 0:
+            holding[name] = margin
+    if not holding:
+        return None
+    best_margin = max(holding.values())
+    best, best_key = None, None
+    for name, margin in holding.items():
+        if margin < best_margin - MARGIN_TOLERANCE:
             continue
+        result = candidates[name]
         gained = worth(result["on"][worth_corner], result["zeroed"][worth_corner])
         stretch = worst(rows_, result["on"], stretch=True)[0] if any(row.stretch for row in rows_) else 0.0
-        key = (math.floor(margin / MARGIN_STEP + 1e-9), round(gained[0], 9), round(stretch, 9))
+        key = (round(gained[0], 9), round(stretch, 9))
         if best_key is None or key > best_key:
             best, best_key = name, key
     return best
@@ -653,7 +700,7 @@ def tables(summary, rows_, detail_fc=None, command=""):
                    f"| {figures['on']['fast_cold']['ripple_db']:.3f} "
                    f"| {min(values['bw_1db_ghz'] for values in figures['on'].values()):.2f} "
                    f"| {figures['on']['fast_hot']['power_mw']:.2f} |")
-    out += ["", "The worst margin is in units of the row's limit (in dB where the limit is 0 dB). The worth is the "
+    out += ["", "The worst margin is in units of the row's limit, and a 0 dB limit counts on 10 dB. The worth is the "
             "figure with the table's couplings less the figure with every coupling zeroed, at slow_hot. The RL 60 "
             "columns give the largest of \\|Sdd11\\| and \\|Sdd22\\| up to 60 GHz in dB.", ""]
     if detail_fc is None:

@@ -317,14 +317,14 @@ def test_committed_design_is_the_chosen_arrangement_of_the_study():
 def test_catalogue_holds_the_design_s_sections():
     design = sizing.load(DESIGN)
     cells = {cell.name: cell for cell in catalog.cells()}
-    section, last = cells["lcsection_c"], cells["lcsection_last"]
+    section = cells["lcsection_c"]
     assert section.placement == design["arrangement"]["placement"]
     assert section.w_device == pytest.approx(design["sections"][0]["w_m"], abs=1e-12)
     assert section.winding_length == pytest.approx(design["line"]["arm_m"], abs=1e-9)
     assert section.winding_span == pytest.approx(design["line"]["span_m"], abs=1e-9)
     assert section.winding_gap == pytest.approx(design["arrangement"]["line_gap_m"], abs=1e-9)
     assert section.pitch == pytest.approx(design["line"]["pitch_m"], abs=1e-9)
-    assert not last.drain and design["sections"][-1]["drain_winding"] is None
+    assert section.drain == (design["sections"][-1]["drain_winding"] is not None)
 
 
 def test_catalogue_holds_the_design_s_winding_pair():

@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import pytest
 
-from roblen import LcSection, coupling, sizing, study
+from roblen import LcSection, coupling, sizing, study, units
 
 ROWS = [
     study.Row("bandwidth", "bw_ghz", 20.0, "min"),
@@ -15,7 +15,7 @@ ROWS = [
 
 
 def designed(name):
-    return sizing.design_line(name, fc=60e9)
+    return sizing.design_line(name, fc=45e9)
 
 
 def figures(bw=40.0, ripple=0.5, rl=5.0, flat=30.0, s21=-1.0):
@@ -31,7 +31,8 @@ def candidate(on, zeroed=None, corner="slow_hot"):
 def test_margin_of_a_min_and_a_max_row():
     assert ROWS[0].margin(30.0) == pytest.approx(0.5)
     assert ROWS[1].margin(0.75) == pytest.approx(0.5)
-    assert ROWS[2].margin(-0.2) == pytest.approx(-0.2)
+    # a 0 dB limit is counted on 10 dB
+    assert ROWS[2].margin(-0.2) == pytest.approx(-0.02)
 
 
 def test_rows_just_past_their_limits_have_negative_margin():
@@ -95,10 +96,13 @@ def test_choice_refuses_a_candidate_that_misses_a_row():
     assert study.choose({"misses": made["misses"]}, ROWS) is None
 
 
-def test_margins_within_one_step_are_equal():
-    made = {"wider": candidate(figures(rl=0.404), figures(rl=0.404)),
+@pytest.mark.parametrize("wider_db, chosen", [(0.19, "worthier"), (0.21, "wider")])
+def test_margins_within_the_tolerance_are_equal(wider_db, chosen):
+    # 0.4 dB of return loss on the 10 dB scale is a margin of 0.04, and the tolerance is 0.02
+    made = {"wider": candidate(figures(rl=0.4 + wider_db), figures(rl=0.4 + wider_db)),
             "worthier": candidate(figures(rl=0.4, bw=45.0), figures(rl=0.4, bw=40.0))}
-    assert study.choose(made, ROWS) == "worthier"
+    assert study.choose(made, ROWS) == chosen
+    assert study.choose(dict(reversed(list(made.items()))), ROWS) == chosen
 
 
 def test_worth_is_couplings_minus_couplings_zeroed():
@@ -176,18 +180,16 @@ def _k(table, first, second):
     raise AssertionError(f"no pair {first}-{second}")
 
 
-CHOSEN = {"placement": "input", "w_device": "12u", "fingers": 6, "winding_length": "162.975u",
-          "winding_span": "40u", "winding_gap": "24u", "next_gap": "3u"}
-
-
-@pytest.mark.parametrize("fields, name, arm, span", [
-    ({}, "a", 300.0, 60.0),
-    ({"drain_reversed": True}, "a_reversed", 300.0, 60.0),
-    (CHOSEN, "c_input", 162.975, 40.0),
-])
-def test_study_and_drawing_agree_in_sense(fields, name, arm, span):
-    drawn = _abutted_sections(LcSection(**fields))
-    line = study.Line(study.arrangement(name), arm_um=arm, span_um=span)
+@pytest.mark.parametrize("cell, name", [("lcsection", "a"), ("lcsection_reversed", "a_reversed"),
+                                        ("lcsection_c", "c_input")])
+def test_study_and_drawing_agree_in_sense(cell, name):
+    from roblen import catalog
+    cells = {cell.name: cell for cell in catalog.cells()}
+    cells["lcsection_reversed"] = LcSection(drain_reversed=True)
+    section = cells[cell]
+    drawn = _abutted_sections(section)
+    line = study.Line(study.arrangement(name), arm_um=units.um(section.winding_length),
+                      span_um=units.um(section.winding_span))
     table = line.coupling_table()
 
     inside_drawn = _k(drawn, "XS1PL1", "XS1PL2")
@@ -240,8 +242,8 @@ def test_every_winding_of_the_netlist_is_in_the_table_and_one_row_missing_fails(
 
 
 def test_vddc_off_ties_the_terminations_to_vss():
-    on, _ = study.Line(study.arrangement("c")).netlist()
-    off, _ = replace(study.Line(study.arrangement("c")), vddc_on=False).netlist()
+    on, _ = designed("c").netlist()
+    off, _ = replace(designed("c"), vddc_on=False).netlist()
     assert " VDDC VSS rppd" in on and " VDDC VSS rppd" not in off
 
 
@@ -332,3 +334,34 @@ def test_tables_from_a_garbled_results_file_fail(tmp_path, capsys):
     source.write_text(json.dumps({"c@60": {"figures": {"on": {}}}}))
     assert cli.main(["study", "--from", str(source), "--tables", str(tmp_path / "t.md")]) == 1
     assert "cannot be tabled" in capsys.readouterr().err
+
+
+# CAPACITANCE AGAINST THE EXTRACTION
+
+def _extracted_loads(netlist):
+    """Wiring capacitance that touches each net of an extracted netlist, MIM devices left out."""
+    loads = {}
+    for text in netlist.splitlines():
+        fields = text.split()
+        if not fields or not fields[0].upper().startswith("C"):
+            continue
+        value = units.parse("c", fields[3], "F")
+        for net in fields[1:3]:
+            loads[net] = loads.get(net, 0.0) + value
+    return loads
+
+
+def test_wiring_capacitance_against_the_extracted_section(drawn):
+    # one section of the chosen arrangement, against roblen extract of lcsection_c as the catalogue draws it
+    from roblen import catalog
+    cell = next(cell for cell in catalog.cells() if cell.name == "lcsection_c")
+    extracted = _extracted_loads((drawn("lcsection_c") / "cut.spice").read_text())
+    line = study.Line(study.arrangement("c_input"), sections=1, arm_um=units.um(cell.winding_length),
+                      span_um=units.um(cell.winding_span), w_m=cell.w_device)
+    model = {}
+    for (first, second), value in line.capacitances("P").items():
+        for net in (first, second):
+            model[net] = model.get(net, 0.0) + value
+    names = {"INP": "INP", "OUTP": "OUTP", "DP1": "DP", "TP1": "TP"}
+    for ours, theirs in names.items():
+        assert model[ours] == pytest.approx(extracted[theirs], rel=0.05), ours

@@ -22,7 +22,6 @@ The ports are listed in their schematic order. Their layers and positions as dra
 | shield | patterned Metal1 strips tied to VSS | VSS |
 | lcsection | one differential pi-section of dlc6, half of the device at each end of the line winding | INP INN OUTP OUTN VDDC VSS |
 | lcsection_c | a section of the chosen arrangement: the whole device at the input end, the drain winding 24 um from the line winding | INP INN OUTP OUTN VDDC VSS |
-| lcsection_last | the chosen arrangement's last section, a line winding and its trims without drain winding or device | INP INN OUTP OUTN VSS |
 
 Every cell is a frozen dataclass whose fields take SI numbers or SPICE strings ("2u", "265p", "1.5k"). A field checks its unit, the kit's minimum and a maximum, and snaps lengths to the 5 nm grid. Each cell writes its own `spice()`, `gds()` and `lef()`, and the schematic is written from the dataclass, apart from the layout. `pins()` lists every port as drawn (below).
 
