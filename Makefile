@@ -68,8 +68,8 @@ eye:
 # every candidate at every corner, drains on, couplings zeroed, VDDC at 0 V and W halved
 ARRANGEMENTS = a,a_reversed,b,c,c_input,a_nolast,a_reversed_nolast,b_nolast,c_nolast,c_input_nolast
 study:
-	$(ROBLEN) study --arrangements $(ARRANGEMENTS) --fc 30e9,45e9,60e9,75e9 --jobs $(CORES) --out build/study \
-	  --tables doc/reports/arrangement-study-tables.md
+	$(ROBLEN) study --arrangements $(ARRANGEMENTS) --fc 30e9,45e9,55e9,60e9,75e9 --jobs $(CORES) --out build/study \
+	  --tables doc/reports/arrangement-study-tables.md --detail 55
 
 # dlc6's sizing, with its ngspice sweep
 sizing:

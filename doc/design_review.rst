@@ -21,7 +21,7 @@ Findings of the architecture review
      - high
      - At W = 20 um and 0.9 mA (gm 7 mS), L = 0.57 nH and k = 0.25 the pole is at 14 GHz and the zero at 644 GHz, so \|Ac\| falls to 0.57 at 20 GHz. Reaching 1 needs k\ :sup:`2` gm Z0 > 1, which is 80 mS per device at k = 0.5.
      - The sizer reports (7) as the reference's estimate. The arrangement and k come from the arrangement study of the six-section line, and Rt from the sizer's ngspice sweep, because a one-section sweep cannot see the coupling into the next section.
-     - tests/test_sizing.py: test_nominal_command_prints_and_writes_in_under_ten_seconds, test_nominal_sweep_in_under_two_minutes and test_compensation_zero_and_pole_by_hand (this row's own case by hand). doc/reports/arrangement-study.md sets (7)'s \|Ac\| = 0.832 at 20 GHz beside the 0.05 dB that ngspice shows for the chosen line.
+     - tests/test_sizing.py: test_nominal_command_prints_and_writes_in_under_ten_seconds, test_nominal_sweep_in_under_two_minutes and test_compensation_zero_and_pole_by_hand (this row's own case by hand). doc/reports/arrangement-study.md sets (7)'s \|Ac\| = 0.809 at 20 GHz beside the 0.006 dB that the couplings add in ngspice for the chosen line.
    * - 2
      - No half-section ends
      - high
@@ -63,7 +63,7 @@ Findings of the architecture review
      - medium
      - With half-section ends and fc = 28 GHz the uncompensated line reaches 21.5 GHz at slow_hot, so halving W keeps the bandwidth above 20 GHz.
      - The sizer prints the slow_hot bandwidth at VDDC = 0 V and at W/2. If it stays above 20 GHz the fault is a listed miss with that analysis. The line is never made lossier.
-     - The sizer prints the slow_hot bandwidth with VDDC at 0 V and with W halved (tests/test_sizing.py: test_nominal_sweep_in_under_two_minutes). For the chosen line the W-halved bandwidth at slow_hot is 61.25 GHz, above the full device's 60.94 GHz (doc/reports/arrangement-study.md), so the fault cannot fail the bandwidth row and its pending row states the listed miss.
+     - The sizer prints the slow_hot bandwidth with VDDC at 0 V and with W halved (tests/test_sizing.py: test_nominal_sweep_in_under_two_minutes). For the chosen line the W-halved bandwidth at slow_hot is 56.65 GHz, above the full device's 54.91 GHz (doc/reports/arrangement-study.md), so the fault cannot fail the bandwidth row and its pending row states the listed miss.
    * - 9
      - k and winding capacitance have no independent check
      - medium
@@ -105,7 +105,7 @@ Findings of the second round
    * - 10
      - The coupling inside a section does not compensate.
      - The arrangement study chooses placement, winding order and sense on a six-section line with every coupling of the table.
-     - The arrangement study's 592 runs (doc/reports/arrangement-study.md and its tables). The chosen line, c_input_nolast, gains 2.03 GHz of bandwidth and 0.050 dB at 20 GHz at slow_hot over the same netlist with every coupling zeroed. On one section the coupling bench shows the drawn sense losing against the reversed one (tests/test_bench_section.py, doc/reports/benches.md).
+     - The arrangement study's 624 runs (doc/reports/arrangement-study.md and its tables). The chosen line, c_input at fc = 55 GHz, gains 2.79 GHz of bandwidth and 0.006 dB at 20 GHz at slow_hot over the same netlist with every coupling zeroed. On one section the coupling bench shows the drawn sense losing against the reversed one (tests/test_bench_section.py, doc/reports/benches.md).
    * - 11
      - DC resistance alone hides the loss that the compensation exists for.
      - A skin-effect ladder in the inductor model, checked at 20 GHz against R(f) of the drawn strip.
@@ -113,7 +113,7 @@ Findings of the second round
    * - 12
      - A broadside TopMetal1 drain winding cannot pass LVS.
      - Only edge-coupled TopMetal2 arrangements whose test cell has passed drc and lvs are candidates.
-     - ind_pair_a, ind_pair_a_reversed and ind_pair_c (every candidate's winding pair) and the chosen sections lcsection_c and lcsection_last pass drc, lvs and pex in every ``signoff run`` of CI. tests/test_sizing.py holds the catalogue's cells to designs/dlc6/sizing.json.
+     - ind_pair_a, ind_pair_a_reversed and ind_pair_c (every candidate's winding pair) and lcsection_c, a section of the chosen arrangement, pass drc, lvs and pex in every ``signoff run`` of CI. tests/test_sizing.py holds the catalogue's cells to designs/dlc6/sizing.json.
    * - 13
      - VDDC = 0 V is no plain passive reference.
      - Rank by absolute figures with the drains on, and measure the compensation against the same netlist with every coupling zeroed.
@@ -129,4 +129,4 @@ Findings of the second round
    * - 16
      - Ls(6) has no next line winding and Lm(1) receives no injection.
      - A study variant without the last section's drain winding.
-     - Every candidate of the study has a _nolast variant. The chosen line is one (c_input_nolast), and lcsection_last draws its last section.
+     - Every candidate of the study has a _nolast variant (doc/reports/arrangement-study.md, the ends of the line). The chosen arrangement's _nolast variant cannot be drawn at 55 GHz, because its larger devices overload the input leads, so the chosen line keeps its last drain winding. LcSection draws a section without one (``drain=False``), and tests/test_section.py holds its netlist and ports.

@@ -181,16 +181,17 @@ def test_sections_just_inside_the_limits_are_sized(tmp_path, capsys):
 
 
 def test_bandwidth_and_bragg_frequency_just_past_their_limits_are_refused():
-    highest = sizing.highest_bragg_hz("c_input_nolast", 6, 50.0)
-    assert sizing.feasible("c_input_nolast", 6, 50.0, highest * 0.999)
-    assert not sizing.feasible("c_input_nolast", 6, 50.0, highest * 1.001)
+    chosen = sizing.DEFAULT_ARRANGEMENT
+    highest = sizing.highest_bragg_hz(chosen, 6, 50.0)
+    assert sizing.feasible(chosen, 6, 50.0, highest * 0.999)
+    assert not sizing.feasible(chosen, 6, 50.0, highest * 1.001)
     with pytest.raises(sizing.SizingError, match="--bw .* highest Bragg frequency"):
-        sizing.size(6, 50.0, highest * 1.001, "c_input_nolast", fc=highest)
+        sizing.size(6, 50.0, highest * 1.001, chosen, fc=highest)
     with pytest.raises(sizing.SizingError, match="--fc .* highest Bragg frequency"):
-        sizing.size(6, 50.0, 20e9, "c_input_nolast", fc=highest * 1.001)
+        sizing.size(6, 50.0, 20e9, chosen, fc=highest * 1.001)
     with pytest.raises(sizing.SizingError, match="--bw .* line's Bragg frequency"):
-        sizing.size(6, 50.0, 60e9 * 1.001, "c_input_nolast", fc=60e9)
-    sizing.size(6, 50.0, 60e9 * 0.999, "c_input_nolast", fc=60e9)
+        sizing.size(6, 50.0, 55e9 * 1.001, chosen, fc=55e9)
+    sizing.size(6, 50.0, 55e9 * 0.999, chosen, fc=55e9)
 
 
 # THE NOMINAL COMMAND
