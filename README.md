@@ -93,7 +93,7 @@ Each figure was compared at one point with a result found another way:
 
 `roblen size --sections 6 --z0 50 --bw 20e9` sizes the line in the arrangement that the study chose (`--arrangement`, default c_input) for a Bragg frequency of 55 GHz (`--fc`). It solves the hairpin's arm for the section inductance L = 2 Z0/wc, the line winding and its TopMetal1 strap to the next section together, and sets C = 2/(wc Z0) with trim capacitors over the gates, the windings and the wiring. It prints, per section, L, C, R at DC and at the band edge, gm, W, Ls, Rt, both trims and every k with its sign, then the reference's equations as estimates (Z0, wc, Zpi, Av, alpha and the optimum section count, and the compensation gain Ac with its zero and pole), and S11, S22 and ripple of the ideal lossless ladder with half-section ends and the bias feed at the output. `--sweep` runs the six-section line in ngspice, with every coupling of the table and with them zeroed, at slow_hot, fast_cold and fast_hot for Rt of 100, 150 and 200 Ohm. It keeps the termination that the study's rule picks and prints the slow_hot bandwidth with VDDC at 0 V and with W halved. sizing.json holds the inputs, the arrangement, the line's drawn sizes, every section's values and windings, and the coupling table. Each key carries its unit (l_h, c_f, w_m).
 
-A zero, negative or garbled section count, impedance or bandwidth, fewer than 2 or more than 40 sections, a bandwidth or Bragg frequency above the highest one that the device and winding capacitance allow, a bandwidth at or above the Bragg frequency, an unknown arrangement and an ngspice failure in the sweep each give one line that names the input and a non-zero exit. sizing.json is written under a temporary name and renamed, so a refusal leaves an earlier file as it was. On commit 79ebc93, on an 8-core machine with nothing else running, the nominal command took 1.1 s and the same with `--sweep --jobs 2` took 40 s.
+A zero, negative or garbled section count, impedance or bandwidth, fewer than 2 or more than 40 sections, a bandwidth or Bragg frequency above the highest one that the device and winding capacitance allow, a bandwidth at or above the Bragg frequency, an unknown arrangement and an ngspice failure in the sweep each give one line that names the input and a non-zero exit. sizing.json is written under a temporary name and renamed, so a refusal leaves an earlier file as it was. On commit 35696a4, on an 8-core machine with nothing else running, the nominal command took 1.0 s and the same with `--sweep --jobs 2` took 32 s.
 
 `roblen study` runs the arrangement study: every candidate line (`--arrangements`) at every Bragg frequency (`--fc`) and every locked corner, with the drains on, with every coupling zeroed, with VDDC at 0 V and with W halved. Each run is the sp bench, and for the drains-on line also the op bench, started as `signoff sim` starts them, with the corner's header, in a folder of its own and with one ngspice thread. `make study` writes the tables of doc/reports/arrangement-study-tables.md, and `make sizing` writes designs/dlc6/sizing.json.
 

@@ -86,7 +86,7 @@ Lm(1) receives no injection, because no section lies before it. Ls(6) has no nex
 
 ## The termination
 
-`make sizing CORES=8` on commit 6c5a2b4 (`roblen size --sections 6 --z0 50 --bw 20e9 --sweep`) ran the chosen line with Rt of 100, 150 and 200 Ohm at slow_hot, fast_cold and fast_hot, and kept 150 Ohm by the same rule. 100 Ohm fell just outside the tolerance on power (18.10 mW at fast_hot against 17.69 mW for 200 Ohm). Of 150 and 200 Ohm, 150 Ohm gained more from the couplings at slow_hot (2.79 against 2.74 GHz). Rt = 100 Ohm gave the lowest ripple at every corner (0.318 dB against 0.467 dB at fast_cold) and 2.0 GHz less bandwidth at slow_hot. The sweep printed 54.91 GHz at slow_hot, 52.12 GHz with the couplings zeroed, 47.47 GHz with VDDC at 0 V and 56.65 GHz with W halved.
+`make sizing CORES=8` on commit 35696a4 (`roblen size --sections 6 --z0 50 --bw 20e9 --sweep`) ran the chosen line with Rt of 100, 150 and 200 Ohm at slow_hot, fast_cold and fast_hot, and kept 150 Ohm by the same rule. 100 Ohm fell just outside the tolerance on power (18.10 mW at fast_hot against 17.69 mW for 200 Ohm). Of 150 and 200 Ohm, 150 Ohm gained more from the couplings at slow_hot (2.79 against 2.74 GHz). Rt = 100 Ohm gave the lowest ripple at every corner (0.318 dB against 0.467 dB at fast_cold) and 2.0 GHz less bandwidth at slow_hot. The sweep printed 54.91 GHz at slow_hot, 52.12 GHz with the couplings zeroed, 47.47 GHz with VDDC at 0 V and 56.65 GHz with W halved.
 
 ## What the study did not do
 
