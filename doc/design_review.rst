@@ -33,7 +33,7 @@ Findings of the architecture review
      - high
      - Magic extracts the winding metal (50 to 70 fF to the shield) and a model with its own capacitance would add it again. 60 fF extra moves fc from 28 to 25 GHz.
      - ``roblen extract`` runs Magic on a copy whose windings are cut at the middle, so each half's capacitance lands on its own end node, and inserts the inductor2 instance between the ends. The inductor model holds L and R only.
-     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. The hold of each node's capacitance to designs/dlc6/sizing.json within 5 % comes with the block (issue 15).
+     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. tests/test_study.py: test_wiring_capacitance_against_the_extracted_section holds the arrangement study's capacitance model to ``roblen extract`` of lcsection_c within 5 % on the line, drain and termination nets. The hold of each node's capacitance to designs/dlc6/sizing.json within 5 % comes with the block (issue 15).
    * - 4
      - The extraction and the k hand-off cannot pass signoff
      - high
