@@ -127,7 +127,7 @@ def ladder_figures(sections, l_h, c_f, z0_port=50.0, feed_ohm=None):
 # DRAWN SECTION
 
 def design_line(arrangement_name=DEFAULT_ARRANGEMENT, sections=6, z0=50.0, fc=DEFAULT_FC_HZ, **values):
-    """The study's line whose section, winding and strap together, has L = 2 Z0 / wc and C = 2 / (wc Z0)."""
+    """The study's line whose section, the winding with its strap, has L = 2 Z0 / wc and C = 2 / (wc Z0)."""
     arrangement = study.arrangement(arrangement_name)
     l_target, c_target = line_lc(z0, fc)
     line = study.Line(arrangement, sections=sections, c_f=c_target, **values)
