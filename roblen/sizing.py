@@ -182,22 +182,17 @@ def highest_bragg_hz(arrangement_name, sections, z0, **values):
 
 def gm_estimate(current, width):
     """gm of sg13_lv_nmos at tt from the slope of the kit's VGS table at the device's current density."""
-    density = current / (width * 1e6)
-    table = study.VGS_TT
-    if not table[0][0] <= density <= table[-1][0]:
-        raise SizingError(f"a current of {current * 1e3:.3g} mA in {width * 1e6:g} um lies outside the "
-                          f"{table[0][0] * 1e6:g} to {table[-1][0] * 1e6:g} uA/um that the VGS table holds")
-    for (low_i, low_v), (high_i, high_v) in zip(table, table[1:]):
-        if density <= high_i:
-            # VGS is linear in ln(I) between the points, so dI/dVGS = I ln(high/low) / (high_v - low_v)
-            return current * math.log(high_i / low_i) / (high_v - low_v)
+    try:
+        (low_i, low_v), (high_i, high_v) = study.vgs_segment(current / (width * 1e6))
+    except study.StudyError as error:
+        raise SizingError(f"a current of {current * 1e3:.3g} mA in {width * 1e6:g} um: {error}") from None
+    # VGS is linear in ln(I) between the points, so dI/dVGS = I ln(high/low) / (high_v - low_v)
+    return current * math.log(high_i / low_i) / (high_v - low_v)
 
 
 def edge_resistance(line, frequency):
     """Line winding and strap resistance at a frequency at tt, from the strip solve of the drawn width."""
-    path = line._hairpin(0.0, False)
-    length = sum(math.dist(a, b) for a, b in zip(path, path[1:])) * 1e-6
-    winding = inductance.strip_resistance(frequency, length, line.width_um * 1e-6)
+    winding = inductance.strip_resistance(frequency, line.winding_length_um() * 1e-6, line.width_um * 1e-6)
     strap = inductance.strip_resistance(frequency, line.strap_um * 1e-6, study.STRAP_WIDTH_UM * 1e-6,
                                         metal="TopMetal1")
     return winding + strap

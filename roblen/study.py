@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import coupling, inductance, kit, units
 from .cells.base import CellError
+from .cells.inductor import OVERHANG_UM, Winding
 from .cells.mim import MimArray
 from .cells.rppd import RppdTerm
 
@@ -25,8 +26,7 @@ CELL = "dlc6line"
 SIDES = {"P": 1, "N": -1}
 BENCH_TIMEOUT_S = 600
 
-# WINDING DRAWING, um, as CoupledInductor draws a hairpin
-OVERHANG_UM = 1.0
+# WINDING PLACEMENT, um
 WINDING_BASE_UM = 40.0      # lower edge of the IND regions above the axis
 STRAP_WIDTH_UM = 8.0        # TopMetal1 strap that joins Lm(i) to Lm(i+1) under Ls(i)
 
@@ -123,11 +123,9 @@ class Line:
         return 2 * self.metal_width_um + self.arrangement.line_gap_um + self.arrangement.next_gap_um
 
     def _hairpin(self, left_um, reverse):
-        w, o = self.width_um, OVERHANG_UM
-        left, right = left_um + o + w / 2, left_um + o + w + self.span_um + w / 2
-        top = self.arm_um - w / 2
-        path = [(left, 0.0), (left, top), (right, top), (right, 0.0)]
-        return path[::-1] if reverse else path
+        """Centreline of a hairpin as CoupledInductor draws it, from LA to LB."""
+        size = {"span": self.span_um, "length": self.arm_um}
+        return Winding("hairpin", self.width_um, size, left_um, reverse).path()
 
     def windings(self):
         """Every winding's record, in the form that roblen.coupling.table reads (um)."""
@@ -173,10 +171,12 @@ class Line:
         path = [(x * 1e-6, y * 1e-6) for x, y in self._hairpin(0.0, False)]
         return inductance.path_inductance(path, self.width_um * 1e-6)
 
-    def winding_ohm(self):
+    def winding_length_um(self):
         path = self._hairpin(0.0, False)
-        length = sum(math.dist(a, b) for a, b in zip(path, path[1:]))
-        return kit.RSH_TM2 * length / self.width_um
+        return sum(math.dist(a, b) for a, b in zip(path, path[1:]))
+
+    def winding_ohm(self):
+        return kit.RSH_TM2 * self.winding_length_um() / self.width_um
 
     def section_h(self):
         """Lm and one strap. The line holds one strap fewer than windings, so its last section is short by one."""
@@ -369,16 +369,20 @@ VGS_TT = ((10e-6, 0.5203), (20e-6, 0.5763), (40e-6, 0.6470), (60e-6, 0.6977), (8
           (120e-6, 0.8084), (200e-6, 0.9197), (300e-6, 1.0372), (500e-6, 1.2460))
 
 
-def vgs_estimate(current_per_um):
-    """VGS at a current density, interpolated in the log of the current."""
+def vgs_segment(current_per_um):
+    """The two points of the VGS table around a current density."""
     lowest, highest = VGS_TT[0][0], VGS_TT[-1][0]
     if not lowest <= current_per_um <= highest:
         raise StudyError(f"device current of {current_per_um * 1e6:.3g} uA/um lies outside the "
                          f"{lowest * 1e6:g} to {highest * 1e6:g} uA/um of the VGS table")
-    for (low_i, low_v), (high_i, high_v) in zip(VGS_TT, VGS_TT[1:]):
-        if current_per_um <= high_i:
-            fraction = math.log(current_per_um / low_i) / math.log(high_i / low_i)
-            return low_v + fraction * (high_v - low_v)
+    return next((low, high) for low, high in zip(VGS_TT, VGS_TT[1:]) if current_per_um <= high[0])
+
+
+def vgs_estimate(current_per_um):
+    """VGS at a current density, interpolated in the log of the current."""
+    (low_i, low_v), (high_i, high_v) = vgs_segment(current_per_um)
+    fraction = math.log(current_per_um / low_i) / math.log(high_i / low_i)
+    return low_v + fraction * (high_v - low_v)
 
 
 def lead(side, position, half, sections):

@@ -319,19 +319,24 @@ def garble(text, change):
     return "".join(lines)
 
 
-@pytest.mark.parametrize("change, message", [
-    ("vector missing", "sp.data line 4 has 31 columns, not 33"),
-    ("last vector missing on every line", "sp.data line 1 has 31 columns, not 33"),
-    ("nan", "sp.data line 4.* not a finite number"),
-    ("text", "cannot parse sp.data line 4"),
-    ("row missing", "does not hold the sweep of 600 points from 0.1 to 60 GHz"),
-    ("empty", "sp.data holds no rows"),
+@pytest.mark.parametrize("name, change, message", [
+    ("sp", "vector missing", "sp.data line 4 has 31 columns, not 33"),
+    ("sp", "last vector missing on every line", "sp.data line 1 has 31 columns, not 33"),
+    ("sp", "nan", "sp.data line 4.* not a finite number"),
+    ("sp", "text", "cannot parse sp.data line 4"),
+    ("sp", "row missing", "does not hold the sweep of 600 points from 0.1 to 60 GHz"),
+    ("sp", "empty", "sp.data holds no rows"),
+    ("sp_extension", "vector missing", "sp_extension.data line 4 has 31 columns, not 33"),
+    ("sp_extension", "text", "cannot parse sp_extension.data line 4"),
+    ("sp_extension", "row missing", "does not hold the sweep of 600 points from 60.1 to 120 GHz"),
+    ("sp_extension", "empty", "sp_extension.data holds no rows"),
 ])
-def test_garbled_wrdata_refused(tmp_path, change, message):
-    path = wrdata(tmp_path / "sp.data", FREQUENCY, random_s())
+def test_garbled_wrdata_refused(tmp_path, name, change, message):
+    sweep, frequency = (sp.BAND, FREQUENCY) if name == "sp" else (sp.EXTENSION, EXTENSION)
+    path = wrdata(tmp_path / f"{name}.data", frequency, random_s())
     path.write_text(garble(path.read_text(), change))
     with pytest.raises(BenchError, match=message):
-        sp.read_sweep(path)
+        sp.read_sweep(path, sweep)
 
 
 def test_wrdata_on_another_sweep_refused(tmp_path):
@@ -352,17 +357,6 @@ def test_extension_read_on_its_own_sweep(tmp_path):
     assert np.allclose(read, s, rtol=1e-13, atol=0)
 
 
-@pytest.mark.parametrize("change, message", [
-    ("vector missing", "sp_extension.data line 4 has 31 columns, not 33"),
-    ("text", "cannot parse sp_extension.data line 4"),
-    ("row missing", "does not hold the sweep of 600 points from 60.1 to 120 GHz"),
-    ("empty", "sp_extension.data holds no rows"),
-])
-def test_garbled_extension_refused(tmp_path, change, message):
-    path = wrdata(tmp_path / "sp_extension.data", EXTENSION, random_s())
-    path.write_text(garble(path.read_text(), change))
-    with pytest.raises(BenchError, match=message):
-        sp.read_sweep(path, sp.EXTENSION)
 
 
 def test_band_sweep_read_as_extension_refused(tmp_path):
