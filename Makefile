@@ -6,9 +6,10 @@ ROBLEN = $(PYTHON) -m roblen.cli
 SYSTEM_PATH := $(subst $(abspath $(VENV))/bin:,,$(PATH))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export VIRTUAL_ENV := $(abspath $(VENV))
-EXTRACTED = ind_octagon ind_hairpin ind_pair ind_pair_a ind_pair_a_reversed ind_pair_c ind_serpentine lcsection lcsection_c
+EXTRACTED = ind_octagon ind_hairpin ind_pair ind_pair_a ind_pair_a_reversed ind_pair_c ind_serpentine lcsection lcsection_c \
+            dlc6 dlc6_two
 
-.PHONY: all setup build extract views test signoff coupling section eye study sizing clean
+.PHONY: all setup build extract views line test signoff coupling section eye study sizing clean layout-check
 
 all: build extract
 
@@ -30,10 +31,23 @@ views: build
 extract: build
 	@mkdir -p build/pex
 	for cell in $(EXTRACTED); do \
+	  rails=; [ -f build/rails/$$cell.json ] && rails="--rails build/rails/$$cell.json"; \
 	  $(ROBLEN) extract --gds build/gds/$$cell.gds --cell $$cell \
 	    --windings build/windings/$$cell.json --schematic build/spice/$$cell.spice \
-	    --out build/pex/$$cell.spice --work build/extract/$$cell || exit 1; \
+	    --out build/pex/$$cell.spice --work build/extract/$$cell $$rails || exit 1; \
 	done
+
+# the block from its sizing, one file a cell, and merged into one layout
+line:
+	$(ROBLEN) build line --from designs/dlc6/sizing.json -o build/dlc6
+	$(PYTHON) -m roblen.merge build/dlc6/gds dlc6 -o build/dlc6/dlc6.gds
+
+# OWN LAYOUT CHECK
+# guard rings and shields of every section, on the views that make build wrote
+layout-check:
+	status=0; for cell in dlc6 dlc6_two; do \
+	  $(ROBLEN) check --gds build/gds/$$cell.gds --cell $$cell --windings build/windings/$$cell.json || status=1; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider
@@ -42,7 +56,7 @@ signoff: build extract
 	signoff run signoff/dlc6.toml
 
 # BENCHES
-# the line that the benches hold, until the block is drawn: one section, fed at VG
+# the line that make section holds: one section, fed at VG
 LINE ?= lcsection
 VG ?= 0.6
 BENCHES = sp noise startup op eye
@@ -50,9 +64,11 @@ CORES ?= 2
 
 # The bench targets read the views that make build extract wrote, and rebuild nothing.
 
-# coupling reaches the simulation: the table's k, k = 0 and every k reversed
+# coupling reaches the simulation: the table's k, k = 0 and every k reversed, then on two sections only the
+# rows across sections
 coupling:
 	signoff sim signoff/dlc6.toml coupling --out build/benches/coupling
+	signoff sim signoff/dlc6.toml coupling_two --out build/benches/coupling_two
 
 # every bench of the specification on the line, at every corner
 section:
@@ -71,9 +87,12 @@ study:
 	$(ROBLEN) study --arrangements $(ARRANGEMENTS) --fc 30e9,45e9,55e9,60e9,75e9 --jobs $(CORES) --out build/study \
 	  --tables doc/reports/arrangement-study-tables.md --detail 55
 
-# dlc6's sizing, with its ngspice sweep
+# dlc6's sizing, with its ngspice sweep. The bias is the bias comparison's plain replica at 19 mW at fast_hot, and
+# the VG decoupling is small enough that VG settles before the start-up bench's kick at 5 ns.
 sizing:
-	$(ROBLEN) size --sections 6 --z0 50 --bw 20e9 --sweep --jobs $(CORES) --work build/size -o designs/dlc6/sizing.json
+	$(ROBLEN) size --sections 6 --z0 50 --bw 20e9 --current 0.918e-3 --reference-ohm 2414 --decoupling 0.2e-12 \
+	  --sweep --jobs $(CORES) \
+	  --work build/size -o designs/dlc6/sizing.json
 
 clean:
 	rm -rf build

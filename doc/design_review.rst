@@ -121,12 +121,44 @@ Findings of the second round
    * - 14
      - The one-section coupling proof can pass without the coupling that compensates.
      - Every bench fails when its count of K lines differs from the table's row count, and the proof is repeated on two abutted sections and on the block.
-     - tests/test_bench_common.py: test_deck_with_one_row_missing_refused and test_write_deck_refuses_a_short_deck. Every bench writes its deck through that check. The study's decks go through the same check (tests/test_study.py: test_every_winding_of_the_netlist_is_in_the_table_and_one_row_missing_fails), and tests/test_study.py: test_study_and_drawing_agree_in_sense holds the sign of each coupling that the study uses to the coupling table of two abutted LcSections. The proof through ``signoff sim`` on two abutted sections of the chosen arrangement comes with the block (issue 15).
+     - tests/test_bench_common.py: test_deck_with_one_row_missing_refused and test_write_deck_refuses_a_short_deck. Every bench writes its deck through that check. The study's decks go through the same check (tests/test_study.py: test_every_winding_of_the_netlist_is_in_the_table_and_one_row_missing_fails), and tests/test_study.py: test_study_and_drawing_agree_in_sense holds the sign of each coupling that the study uses to the coupling table of two abutted LcSections. The proof through ``signoff sim`` on two abutted sections of the chosen arrangement is the coupling_two bench on dlc6_two, which zeroes and reverses only the rows across sections and fails unless \|Sdd21\| at 20 GHz falls in that order (tests/test_coupling.py holds the order on an ideal pair of sections, and a table missing a row across sections fails).
    * - 15
      - A 60 s sp budget cannot fit CI.
      - sp under 5 s, start-up under 3 min and eye under 4 min on the extracted block, and the drains-off eye by make target only.
-     - The run times of one section in doc/reports/benches.md. The block's times come with the block.
+     - The run times of one section in doc/reports/benches.md, and of the extracted block in doc/reports/block.md.
    * - 16
      - Ls(6) has no next line winding and Lm(1) receives no injection.
      - A study variant without the last section's drain winding.
      - Every candidate of the study has a _nolast variant (doc/reports/arrangement-study.md, the ends of the line). The chosen arrangement's _nolast variant cannot be drawn at 55 GHz, because its larger devices overload the input leads, so the chosen line keeps its last drain winding. LcSection draws a section without one (``drain=False``), and tests/test_section.py holds its netlist and ports.
+
+Findings of the third round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - #
+     - finding
+     - fix
+     - covered by
+   * - 17
+     - The long-channel reference can break the power row.
+     - The plain and the long-channel replicas were compared at equal power at fast_hot, 19 mW with the reference branch, and the plain one was chosen.
+     - doc/reports/bias-comparison.md (``python -m roblen.bias``) and the power row of the extracted block at the four corners in every ``signoff run`` (doc/reports/block.md).
+   * - 18
+     - A Bragg frequency just above 60 GHz does not hold the 60 GHz row, and the bandwidth can lie past the sweep.
+     - The sp bench extends its sweep to 120 GHz to find the crossing, and the 60 GHz rows are read at fast_cold and fast_hot.
+     - tests/test_sp.py (the ideal ladder whose crossing lies past 60 GHz, and a line that stays within 3 dB up to 120 GHz, which fails) and the input_passive and output_passive rows of the extracted block at the four corners.
+   * - 19
+     - The TopMetal sheet resistance was thought to stay at its typical value.
+     - None needed. The locked corners set rsh_tm2 and rsh_tm1.
+     - The corner table of signoff/dlc6.limits.toml.
+   * - 20
+     - One-ended supply rails grade the current along the line.
+     - VSS on TopMetal1 and VDDC on TopMetal2 along the axis, widened between the stacks, taken at both ends of the block, with a tap at every section. ``roblen extract`` gives each section's sources and termination a node on the drawn rail and inserts the rail's resistance.
+     - tests/test_block.py: the sections' sources lie within 3 mV of the reference's at fast_hot in an .op of the extracted block. The op bench prints source_spread_mv at every corner.
+   * - 21
+     - Running every bench on the mismatch samples breaks the CI budget.
+     - Only sp runs on the 40 samples, and start-up, eye, noise and op at the four corners.
+     - signoff/dlc6.limits.toml (the mismatch rows are sp rows) and CI's run time on a clean clone (doc/reports/block.md).

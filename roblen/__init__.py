@@ -5,6 +5,7 @@ from .cells.diffpair import DiffPair
 from .cells.guardring import GuardRing
 from .cells.inductor import CoupledInductor
 from .cells.mim import MimArray
+from .cells.mirror import Mirror
 from .cells.rppd import RppdTerm
 from .cells.section import LcSection
 from .cells.shield import Shield
@@ -12,5 +13,5 @@ from .units import UnitError
 
 __version__ = "0.1.0"
 
-__all__ = ["CellError", "CoupledInductor", "DiffPair", "GuardRing", "LcSection", "MimArray", "Pin", "RppdTerm",
-           "Shield", "UnitError"]
+__all__ = ["CellError", "CoupledInductor", "DiffPair", "GuardRing", "LcSection", "MimArray", "Mirror", "Pin",
+           "RppdTerm", "Shield", "UnitError"]

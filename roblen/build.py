@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import kit
 
-VIEWS = ("gds", "spice", "lef", "windings", "couplings")
+VIEWS = ("gds", "spice", "lef", "windings", "couplings", "rails")
 
 
 class BuildError(RuntimeError):
@@ -40,6 +40,9 @@ def write_cell(cell, folder):
         (folder / "windings" / f"{cell.name}.json").write_text(json.dumps(windings, indent=1) + "\n")
         (folder / "couplings").mkdir(parents=True, exist_ok=True)
         coupling.write(folder / "couplings" / f"{cell.name}.json", cell.name, windings)
+    if hasattr(cell, "rails"):
+        (folder / "rails").mkdir(parents=True, exist_ok=True)
+        (folder / "rails" / f"{cell.name}.json").write_text(json.dumps(cell.rails(), indent=1) + "\n")
 
 
 # OUT FOLDER
@@ -128,8 +131,101 @@ def swap(out, staged, earlier, views):
             raise BuildError(f"cannot replace {target} ({reason(error)}), earlier views restored") from error
 
 
+# THE BLOCK FROM A SIZING
+def write_line(line, folder):
+    """Writes every distinct cell of a DistLine, one file each, and the top cell that places them.
+
+    A part's GDS is the cell as the block places it, whose nets the block names at its top. Its SPICE
+    and LEF are those of the part drawn alone, with its ports.
+    """
+    import klayout.db as db
+
+    from . import coupling
+    from . import layout as drawing
+    from . import lef as lef_writer
+    from . import pcell
+    pcell.prefetch(line.requests())
+    for view in VIEWS:
+        (folder / view).mkdir(parents=True, exist_ok=True)
+
+    layout = drawing.new_layout()
+    top = line.gds(layout)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    for part in line.distinct():
+        options.select_cell(layout.cell(part.name).cell_index())
+        layout.write(str(folder / "gds" / f"{part.name}.gds"), options)
+        (folder / "spice" / f"{part.name}.spice").write_text(part.spice())
+        (folder / "lef" / f"{part.name}.lef").write_text(part.lef())
+    (folder / "lef" / f"{line.name}.lef").write_text(lef_writer.abstract(top, line.ports, line.generator))
+
+    # the parts stay as empty cells that the top places, and each part's own file fills them
+    for index in list(top.each_child_cell()):
+        layout.cell(index).clear()
+    options.select_cell(top.cell_index())
+    layout.write(str(folder / "gds" / f"{line.name}.gds"), options)
+    (folder / "spice" / f"{line.name}.spice").write_text(line.spice())
+
+    windings = line.windings()
+    (folder / "windings" / f"{line.name}.json").write_text(json.dumps(windings, indent=1) + "\n")
+    coupling.write(folder / "couplings" / f"{line.name}.json", line.name, windings)
+    (folder / "rails" / f"{line.name}.json").write_text(json.dumps(line.rails(), indent=1) + "\n")
+
+
+def line_main(argv):
+    parser = argparse.ArgumentParser(prog="roblen build line",
+                                     description="draw the block from a sizing, one file for each distinct cell")
+    parser.add_argument("--from", dest="source", required=True, help="sizing.json that roblen size wrote")
+    parser.add_argument("-o", "--out", required=True, help="folder that receives gds/, spice/, lef/ and the rest")
+    parser.add_argument("--name", default="dlc6", help="the block's cell name")
+    arguments = parser.parse_args(argv)
+
+    from . import sizing
+    from .cells.base import CellError
+    from .cells.line import DistLine
+    from .units import UnitError
+    try:
+        data = sizing.load(arguments.source)
+        line = DistLine.from_sizing(data, name=arguments.name, source=arguments.source)
+    except (sizing.SizingError, CellError, UnitError) as error:
+        print(f"roblen build line: {one_line(error)}", file=sys.stderr)
+        return 1
+
+    out = Path(arguments.out)
+    try:
+        missing = missing_folders(out)
+        scratch = open_scratch(out, missing)
+    except BuildError as error:
+        print(f"roblen build line: {one_line(error)}", file=sys.stderr)
+        return 1
+    done = keep_scratch = False
+    try:
+        start = time.monotonic()
+        try:
+            write_line(line, scratch / "fresh")
+        except Exception as error:
+            raise BuildError(f"{line.name}: {error}") from error
+        views = stage(out, scratch / "fresh", scratch / "staged")
+        swap(out, scratch / "staged", scratch / "earlier", views)
+        done = True
+        print(f"built {line.name} and {len(line.distinct())} cells in {time.monotonic() - start:.1f} s", flush=True)
+    except BuildError as error:
+        keep_scratch = isinstance(error, RestoreError)
+        print(f"roblen build line: {one_line(error)}", file=sys.stderr)
+        return 1
+    finally:
+        if not keep_scratch:
+            shutil.rmtree(scratch, ignore_errors=True)
+            if not done:
+                remove_created(missing)
+    return 0
+
+
 # COMMAND
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and argv[0] == "line":
+        return line_main(argv[1:])
     parser = argparse.ArgumentParser(prog="roblen build")
     parser.add_argument("--out", default="build", help="folder that receives gds/, spice/, lef/, windings/ and couplings/")
     parser.add_argument("--kit", default=kit.NAME)

@@ -1,15 +1,38 @@
 """The cells that roblen build draws and signoff judges."""
 
+from dataclasses import replace
+from pathlib import Path
+
 from .cells.diffpair import DiffPair
 from .cells.guardring import GuardRing
 from .cells.inductor import CoupledInductor
+from .cells.line import DistLine
 from .cells.mim import MimArray
+from .cells.mirror import Mirror
 from .cells.rppd import RppdTerm
 from .cells.section import LcSection
 from .cells.shield import Shield
 
 
+SIZING = Path(__file__).resolve().parent.parent / "designs" / "dlc6" / "sizing.json"
+
+
+def block(path=SIZING):
+    """dlc6 as its sizing describes it."""
+    from . import sizing
+    return DistLine.from_sizing(sizing.load(path), name="dlc6", source=str(path))
+
+
+def pair_of_sections(line):
+    """The block's first and last sections abutted, without the bias: the cell that proves the coupling across
+    sections reaches the simulation."""
+    first, last = line.sections[0], line.sections[-1]
+    return DistLine(name="dlc6_two", sections=(replace(first, name="dlc6_two_s1"), replace(last, name="dlc6_two_s2")),
+                    feed_ohm=line.feed_ohm)
+
+
 def cells():
+    line = block()
     return [
         DiffPair(name="diffpair", w="10u", l="0.13u", fingers=4),
         DiffPair(name="diffpair_split", w="10u", l="0.13u", fingers=4, shared_source=False),
@@ -33,4 +56,10 @@ def cells():
         # a section of the chosen arrangement, at the chosen line's size
         LcSection(name="lcsection_c", placement="input", w_device="10u", fingers=5, winding_length="183.38u",
                   winding_span="40u", winding_gap="24u", next_gap="3u"),
+        Mirror(name="mirror", w="2u", fingers=2, ratios=(5,)),
+        Mirror(name="mirror_cc", w="2u", fingers=2, ratios=(2, 2), common_centroid=True),
+        DiffPair(name="diffpair_cc", w="10u", l="0.13u", fingers=2, common_centroid=True),
+        # the block, and two of its sections
+        line,
+        pair_of_sections(line),
     ]

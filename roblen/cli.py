@@ -9,6 +9,11 @@ def _build(arguments):
     return build.main(arguments)
 
 
+def _check(arguments):
+    from . import layoutcheck
+    return layoutcheck.main(arguments)
+
+
 def _extract(arguments):
     from . import extract
     return extract.main(arguments)
@@ -31,6 +36,7 @@ def _show(arguments):
 
 COMMANDS = {
     "build": (_build, "draw every cell and write its GDS, SPICE, LEF, windings and coupling table"),
+    "check": (_check, "check every section's guard rings and the shield under its windings in a built GDS"),
     "extract": (_extract, "write the extracted netlist of a cell with windings"),
     "show": (_show, "draw a built cell to a PNG with the kit's layer colours"),
     "size": (_size, "size the line's sections and write sizing.json"),

@@ -161,11 +161,12 @@ def _spice_lines(text):
 
 # CUT COPY
 
-def prepare(gds, cell, windings, out, cut=True):
+def prepare(gds, cell, windings, out, cut=True, labels=()):
     """Writes a flat copy of cell to out, each winding cut and its two ends labelled.
 
     With cut=False the copy is flat and labelled at la_point only, as the reference
-    that the cut copy's capacitance is compared with.
+    that the cut copy's capacitance is compared with. labels name more nets, as
+    (net, metal, x, y) in um, where the metal there must lie.
     """
     gds = Path(gds)
     try:
@@ -229,6 +230,12 @@ def prepare(gds, cell, windings, out, cut=True):
             ends.append((winding.lb_net, winding.lb_point))
         for net, xy in ends:
             top.shapes(text_layer).insert(db.Text(net, db.Trans(point_of(xy))))
+
+    for net, metal, x, y in labels:
+        region = db.Region(top.shapes(layout.layer(*kit.LAYERS[metal]))).merged()
+        if _polygon_at(region, point_of((x, y))) is None:
+            raise ExtractError(f"label {net} at ({x:g}, {y:g}) is not on {metal} in {gds}")
+        top.shapes(layout.layer(*kit.LAYERS[f"{metal}.text"])).insert(db.Text(net, db.Trans(point_of((x, y)))))
 
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
@@ -675,21 +682,122 @@ def capacitor_only_nodes(lines, ports):
     return sorted(touched - reached)
 
 
+# RAILS
+
+@dataclass(frozen=True)
+class Rails:
+    """Resistors to add, terminals to move onto the rail's nodes, and labels that name nets for the moves."""
+
+    resistors: tuple    # (a, b, ohm, tc1)
+    moves: tuple        # (element, key net, from, to); key is the gate of a mos or the other end of an rppd
+    labels: tuple       # (net, metal, x, y)
+
+
+def load_rails(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"rails file {path} does not exist")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ExtractError(f"rails file {path} is not readable JSON: {error}") from None
+    if not isinstance(data, dict) or not all(isinstance(data.get(key), list)
+                                             for key in ("resistors", "moves", "labels")):
+        raise ExtractError(f"rails file {path} must hold lists of resistors, moves and labels")
+    try:
+        resistors = tuple(_rail_resistor(path, entry) for entry in data["resistors"])
+        moves = tuple(_rail_move(path, entry) for entry in data["moves"])
+        labels = tuple((_net(path, entry["net"]), str(entry["layer"]), float(entry["x"]), float(entry["y"]))
+                       for entry in data["labels"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ExtractError(f"rails file {path}: an entry lacks or garbles {error}") from None
+    for _, metal, x, y in labels:
+        if metal not in kit.METALS or not (math.isfinite(x) and math.isfinite(y)):
+            raise ExtractError(f"rails file {path}: label on {metal!r} at ({x}, {y}) cannot be placed")
+    return Rails(resistors, moves, labels)
+
+
+def _net(path, value):
+    if not isinstance(value, str) or not NET_NAME.match(value):
+        raise ExtractError(f"rails file {path}: {value!r} is not a SPICE name")
+    return value
+
+
+def _rail_resistor(path, entry):
+    ohm, tc1 = float(entry["ohm"]), float(entry["tc1"])
+    if not (math.isfinite(ohm) and ohm > 0 and math.isfinite(tc1)):
+        raise ExtractError(f"rails file {path}: resistor {entry['a']}-{entry['b']} of {ohm} ohm, tc1 {tc1}")
+    return _net(path, entry["a"]), _net(path, entry["b"]), ohm, tc1
+
+
+def _rail_move(path, entry):
+    element = entry["element"]
+    if element == "mos":
+        key = entry["gate"]
+    elif element == "rppd":
+        key = entry["other"]
+    else:
+        raise ExtractError(f"rails file {path}: a move of a {element!r}, which is neither mos nor rppd")
+    return element, _net(path, key), _net(path, entry["from"]), _net(path, entry["to"])
+
+
+def apply_rails(lines, rails, cell):
+    """Moves each matching device terminal onto its rail node and adds the rail's resistors.
+
+    A MOS line is 'X d g s b model', an rppd 'X a b sub rppd'. A move that matches no line fails,
+    because a device drawn elsewhere than the rail expects would keep its ideal connection.
+    """
+    lines = list(lines)
+    for element, key, old, new in rails.moves:
+        moved = 0
+        for index, line in enumerate(lines):
+            tokens = line.split()
+            if tokens[0][0].upper() != "X" or len(tokens) < 5:
+                continue
+            if element == "mos" and len(tokens) >= 6 and tokens[5].lower() == kit.NMOS:
+                drain, gate, source = tokens[1:4]
+                if gate != key or old not in (drain, source) or drain == source:
+                    continue
+                position = 1 if drain == old else 3
+            elif element == "rppd" and tokens[4].lower() == "rppd":
+                ends = tokens[1:3]
+                if sorted(ends) != sorted((key, old)):
+                    continue
+                position = 1 if ends[0] == old else 2
+            else:
+                continue
+            tokens[position] = new
+            lines[index] = " ".join(tokens)
+            moved += 1
+        if not moved:
+            raise ExtractError(f"Magic's netlist of {cell} has no {element} on {key} with an end on {old} "
+                               f"to move onto {new}")
+    names = {line.split()[0].lower() for line in lines}
+    for number, (first, second, ohm, tc1) in enumerate(rails.resistors, start=1):
+        name = f"Rrail{number}"
+        if name.lower() in names:
+            raise ExtractError(f"Magic's netlist of {cell} has an element named {name}")
+        lines.append(f"{name} {first} {second} {ohm:.6g} tc1={tc1:g}")
+    return lines
+
+
 # NETLIST
 
-def extract(gds, cell, windings_path, schematic, out, work=None):
+def extract(gds, cell, windings_path, schematic, out, work=None, rails_path=None):
     """Writes the extracted netlist of cell to out and returns its text."""
     windings = load_windings(windings_path)
+    rails = load_rails(rails_path) if rails_path is not None else None
     ports = schematic_ports(schematic, cell)
     if work is None:
         with tempfile.TemporaryDirectory(prefix="roblen-extract-") as folder:
-            return _extract(gds, cell, windings, ports, out, Path(folder))
-    return _extract(gds, cell, windings, ports, out, Path(work))
+            return _extract(gds, cell, windings, ports, out, Path(folder), rails)
+    return _extract(gds, cell, windings, ports, out, Path(work), rails)
 
 
-def _extract(gds, cell, windings, ports, out, work):
+def _extract(gds, cell, windings, ports, out, work, rails=None):
     work.mkdir(parents=True, exist_ok=True)
-    copy = prepare(gds, cell, windings, work / "cut.gds")
+    labels = rails.labels if rails else ()
+    copy = prepare(gds, cell, windings, work / "cut.gds", labels=labels)
     netlist = run_magic(copy, cell, work)
 
     nets = netlist.nets
@@ -714,6 +822,8 @@ def _extract(gds, cell, windings, ports, out, work):
             if not (line[0].upper() == "C" and frozenset(line.split()[1:3]) in faces)]
 
     body = kept + [winding.line for winding in windings]
+    if rails:
+        body = apply_rails(body, rails, cell)
     floating = capacitor_only_nodes(body, ports)
     if floating:
         raise ExtractError(f"node {floating[0]} of {cell} is reached only by capacitors "
@@ -750,6 +860,7 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True, help="SPICE schematic, for the port order")
     parser.add_argument("--out", required=True, help="netlist to write")
     parser.add_argument("--work", help="folder for Magic's files, kept after the run")
+    parser.add_argument("--rails", help="rails file that roblen build wrote, for a block with supply rails")
     try:
         arguments = parser.parse_args(argv)
     except ExtractError as error:
@@ -757,7 +868,7 @@ def main(argv=None):
         return 2
     try:
         extract(arguments.gds, arguments.cell, arguments.windings, arguments.schematic,
-                arguments.out, arguments.work)
+                arguments.out, arguments.work, arguments.rails)
     except ExtractError as error:
         print(f"roblen extract: {error}", file=sys.stderr)
         return 1

@@ -22,6 +22,31 @@ PR_SET_PDEATHSIG = 1  # from linux/prctl.h
 WATCH = 'read -r line; kill -s KILL -- "-$1" 2>/dev/null; rm -rf -- "$2"'
 
 _CACHE = {}
+_DEVICES = {}   # one request's key -> its drawn cell, whichever run drew it
+
+
+class Drawn:
+    """Cells that earlier runs drew, looked up by name like a layout's."""
+
+    def __init__(self, cells):
+        self._cells = cells
+
+    def cell(self, name):
+        return self._cells.get(name)
+
+
+def _key(request):
+    return json.dumps(request, sort_keys=True)
+
+
+def prefetch(requests):
+    """Draws every request not drawn yet in one KLayout run, so that later draw() calls find them."""
+    missing = {}
+    for request in requests:
+        if _key(request) not in _DEVICES:
+            missing.setdefault(_key(request), request)
+    if missing:
+        draw(list(missing.values()))
 
 
 class PCellError(RuntimeError):
@@ -36,6 +61,8 @@ def draw(requests):
     key = json.dumps(requests, sort_keys=True)
     if key in _CACHE:
         return _CACHE[key]
+    if requests and all(_key(request) in _DEVICES for request in requests):
+        return Drawn({request["name"]: _DEVICES[_key(request)] for request in requests})
     if shutil.which("klayout") is None:
         raise PCellError("klayout is not on PATH; the kit's PCells need it")
     environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
@@ -53,6 +80,8 @@ def draw(requests):
 
     # The layout is cached with the cells, because a cell dies with its layout.
     _CACHE[key] = layout
+    for request in requests:
+        _DEVICES[_key(request)] = layout.cell(request["name"])
     return layout
 
 

@@ -300,8 +300,8 @@ def record(line, z0, bw, fc):
                  "pitch_m": line.pitch_um * 1e-6, "strap_m": line.strap_um * 1e-6, "c_f": c_f,
                  "w_m": line.w_m, "l_m": line.l_m, "finger_m": line.finger_m, "rt_ohm": line.rt_ohm,
                  "rt_width_m": line.rt_width_m, "current_a": line.current_a,
-                 "reference_ratio": line.reference_ratio, "feed_ohm": line.feed_ohm,
-                 "decoupling_f": line.decoupling_f},
+                 "reference_ratio": line.reference_ratio, "reference_ohm": line.reference_ohm(),
+                 "feed_ohm": line.feed_ohm, "decoupling_f": line.decoupling_f},
         "sections": sections,
         "couplings": [{"a": pair["a"], "b": pair["b"], "k": pair["k"]} for pair in table["pairs"]],
         "reference": {"z0_ohm": math.sqrt(l_h / c_f), "wc_rad_s": 2 / math.sqrt(l_h * c_f),
@@ -386,12 +386,14 @@ def line_from(data, source="sizing"):
     values = {key: _number(line, key, f"{source} line") for key in
               ("arm_m", "span_m", "width_m", "c_f", "w_m", "l_m", "finger_m", "rt_ohm", "rt_width_m", "current_a",
                "reference_ratio", "feed_ohm", "decoupling_f")}
+    if "reference_ohm" in line:
+        values["rref_ohm"] = _number(line, "reference_ohm", f"{source} line")
     return study.Line(arrangement, sections=sections, arm_um=round(values["arm_m"] * 1e6, 4),
                       span_um=round(values["span_m"] * 1e6, 4), width_um=round(values["width_m"] * 1e6, 4),
                       c_f=values["c_f"], w_m=values["w_m"], l_m=values["l_m"], finger_m=values["finger_m"],
                       rt_ohm=values["rt_ohm"], rt_width_m=values["rt_width_m"], current_a=values["current_a"],
                       reference_ratio=values["reference_ratio"], feed_ohm=values["feed_ohm"],
-                      decoupling_f=values["decoupling_f"])
+                      decoupling_f=values["decoupling_f"], rref_ohm=values.get("rref_ohm", 0.0))
 
 
 # SWEEP
@@ -523,6 +525,9 @@ def main(argv=None):
     parser.add_argument("--fc", default=f"{DEFAULT_FC_HZ:g}", help="Bragg frequency of a section in Hz")
     parser.add_argument("--arrangement", default=DEFAULT_ARRANGEMENT)
     parser.add_argument("-o", "--out", default="sizing.json")
+    parser.add_argument("--current", help="line device current at tt in A (default: the study's)")
+    parser.add_argument("--reference-ohm", help="the bias reference's rppd in ohm (default: from the VGS table)")
+    parser.add_argument("--decoupling", help="VG decoupling capacitance in F (default: the study's)")
     parser.add_argument("--sweep", action="store_true", help="run the ngspice sweep of the six-section line")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--work", default="build/size", help="run folders of the sweep")
@@ -538,7 +543,15 @@ def main(argv=None):
         fc = _argument_number(arguments.fc, "--fc")
         if arguments.jobs < 1:
             raise SizingError(f"--jobs {arguments.jobs}: at least 1")
-        line, data = size(sections, z0, bw, arguments.arrangement, fc)
+        values = {}
+        for option, key, text in (("--current", "current_a", arguments.current),
+                                  ("--reference-ohm", "rref_ohm", arguments.reference_ohm),
+                                  ("--decoupling", "decoupling_f", arguments.decoupling)):
+            if text is not None:
+                values[key] = _argument_number(text, option)
+                if not values[key] > 0:
+                    raise SizingError(f"{option} {text!r}: must be above zero")
+        line, data = size(sections, z0, bw, arguments.arrangement, fc, **values)
         if arguments.sweep:
             line, data["sweep"] = sweep(line, arguments.work, arguments.jobs)
             sweep_result = data["sweep"]

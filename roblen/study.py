@@ -42,9 +42,11 @@ GATE_WIRING_F = 5.9e-15            # gate stack and pair wiring per device end
 GATE_DRAIN_F = 1.0e-15             # a device end's lead to its drain track
 DRAIN_WIRING_F = 16.6e-15          # Metal3 drain track and stacks
 TERMINATION_WIRING_F = 4.0e-15
+FEED_WIRING_F = 4.7e-15            # feed resistor's route and contact on each output lead, from the drawn dlc6
 
 # DEVICES
 CGG_F_PER_M = 1.5e-9        # gate capacitance with its Miller part, for the trim estimate only
+PERIMETER_F_PER_UM = 40e-18  # cap_cmim's edge term, as MimArray counts it
 TRIM_SIDE_MIN_M = 1.145e-6    # the least square cap_cmim whose area passes MIM.f
 
 
@@ -106,6 +108,7 @@ class Line:
     rt_width_m: float = 2e-6
     current_a: float = 0.85e-3     # per section and side at tt, set by the mirror's ratio
     reference_ratio: float = 5.0   # line device to reference device width
+    rref_ohm: float = 0.0          # the reference's rppd; 0 takes it from the VGS table at current_a
     feed_ohm: float = 2000.0
     decoupling_f: float = 10e-12
     k_scale: float = 1.0
@@ -236,6 +239,7 @@ class Line:
 
         half = TM2_AREA_F_PER_UM2 * self.half_area_um2()
         strap = TM1_AREA_F_PER_UM2 * self.strap_area_um2() / 2
+        add(f"OUT{side}", "VSS", FEED_WIRING_F)
         for index in range(1, self.sections + 1):
             start, end = self.lead_nets(side, index)
             for net in (start, end):
@@ -339,7 +343,7 @@ class Line:
                 f"l={units.format_si(self.l_m)} ng={fingers} m=1")
 
     def _trim(self, suffix, net, value):
-        side = max(units.snap(math.sqrt(value / kit.CMIM_F_PER_M2)), TRIM_SIDE_MIN_M)
+        side = trim_side(value)
         return MimArray(name="ct", w=side, l=side).spice_lines(suffix.upper(), {"PLUS": net, "MINUS": "VSS"})
 
     def _bias(self):
@@ -359,8 +363,19 @@ class Line:
 
     def reference_ohm(self):
         """The rppd that sets the reference current at tt, from the reference's VGS at that current."""
+        if self.rref_ohm:
+            return self.rref_ohm
         current = self.current_a / self.reference_ratio
         return (1.2 - vgs_estimate(self.current_a / (self.w_m * 1e6))) / current
+
+
+def trim_side(capacitance_f):
+    """Side of the square cap_cmim whose area and perimeter give a capacitance, at least what MIM.f allows."""
+    if not capacitance_f > 0:
+        raise StudyError(f"a trim of {capacitance_f * 1e15:.3g} fF cannot be drawn")
+    area, edge = kit.CMIM_F_PER_M2 * 1e-12, PERIMETER_F_PER_UM
+    side_um = (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * capacitance_f)) / (2 * area)
+    return max(units.snap(side_um * 1e-6), TRIM_SIDE_MIN_M)
 
 
 # VGS of a diode-connected sg13_lv_nmos, w = 10 um, l = 0.13 um, at tt and 27 C, by ngspice .op on the

@@ -15,7 +15,7 @@ def test_help_lists_commands(flag, capsys):
     text = capsys.readouterr().out
     assert "usage: roblen" in text
     assert "build" in text and "extract" in text
-    assert "{build,extract,show,size,study}" in text and "show:" in text and "size:" in text and "study:" in text
+    assert "{build,check,extract,show,size,study}" in text and "show:" in text and "size:" in text and "study:" in text
 
 
 @pytest.mark.parametrize("command", ["frobnicate", "--verbose", "Build"])

@@ -1,12 +1,16 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from roblen import kit, units
+from roblen import catalog, kit, units
 from roblen import layout as drawing
 from roblen.cells.base import CellError
 from roblen.cells.diffpair import DiffPair
+from test_mirror import centroids, drawn_gates, spread
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +86,40 @@ def test_finger_order():
     assert kinds == ["dummy", "A", "B", "A", "dummy"]
 
 
+@pytest.mark.parametrize("fingers, plain, centred", [
+    (2, "AABB", "ABBA"),
+    (4, "AABBBBAA", "AABBBBAA"),
+    (6, "AABBBBAAAABB", "AABBABBABBAA"),
+    (8, "AABBBBAAAABBBBAA", "AABBBBAAAABBBBAA"),
+    (10, "AABBBBAAAABBBBAAAABB", "AABBBBAAABBAAABBBBAA"),
+])
+def test_common_centroid_order(fingers, plain, centred):
+    assert "".join(DiffPair(w=f"{fingers}u", fingers=fingers).sequence()) == plain
+    order = DiffPair(w=f"{fingers}u", fingers=fingers, common_centroid=True).sequence()
+    assert "".join(order) == centred
+    assert order == order[::-1]
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 5, 99])
+def test_common_centroid_refuses_an_odd_finger_count(fingers):
+    with pytest.raises(CellError, match=rf"fingers = {fingers}, common_centroid = True: an odd finger count") \
+            as refused:
+        DiffPair(w=f"{fingers}u", fingers=fingers, common_centroid=True)
+    assert set(refused.value.fields) == {"fingers", "common_centroid"}
+    DiffPair(w=f"{fingers}u", fingers=fingers)
+
+
+def test_common_centroid_limits():
+    assert DiffPair(w="100u", fingers=100, common_centroid=True).fingers == kit.MAX_NG_NMOS
+    with pytest.raises(units.UnitError, match=r"fingers = 101"):
+        DiffPair(w="101u", fingers=101, common_centroid=True)
+    with pytest.raises(CellError, match=r"common_centroid = 'no': True or False") as refused:
+        DiffPair(common_centroid="no")
+    assert refused.value.fields == ("common_centroid",)
+    with pytest.raises(CellError, match=r"common_centroid = None"):
+        DiffPair(common_centroid=None)
+
+
 # SCHEMATIC
 
 def test_spice_shared_source():
@@ -151,6 +189,43 @@ def test_signal_pads(which, request):
 
     for metal in kit.METALS[2:]:
         assert region(cell, metal).is_empty()
+
+
+@pytest.mark.parametrize("fields, coincide", [
+    ({"name": "diffpair_cc", "w": "10u", "fingers": 2, "common_centroid": True}, True),
+    ({"name": "diffpair_plain", "w": "10u", "fingers": 2}, False),
+    ({"name": "diffpair_cc_split", "w": "6u", "fingers": 6, "shared_source": False, "common_centroid": True},
+     True),
+    ({"name": "diffpair_split_plain", "w": "6u", "fingers": 6, "shared_source": False}, False),
+])
+def test_gate_centroids(tmp_path, fields, coincide):
+    pair = DiffPair(**fields)
+    path = tmp_path / f"{pair.name}.gds"
+    pair.gds(path)
+    gates = drawn_gates(path, pair.name)
+    assert sorted(gate for _, gate, sides in gates if "DA" in sides) == ["GA"] * pair.fingers
+    assert sorted(gate for _, gate, sides in gates if "DB" in sides) == ["GB"] * pair.fingers
+    found = centroids(gates, ("DA", "DB"))
+    if coincide:
+        assert spread(found.values()) <= 0.005, found
+    else:
+        assert spread(found.values()) > 0.1, found
+
+
+# COMMITTED VIEWS
+
+@pytest.mark.parametrize("name", ["diffpair", "diffpair_split"])
+def test_default_drawing_is_unchanged(name):
+    pair = next(cell for cell in catalog.cells() if cell.name == name)
+    assert pair.common_centroid is False
+    assert pair.spice() == (ROOT / "spice" / f"{name}.spice").read_text()
+    assert pair.lef() == (ROOT / "lef" / f"{name}.lef").read_text()
+
+
+def test_catalogue_pair_in_common_centroid():
+    pair = next(cell for cell in catalog.cells() if cell.name == "diffpair_cc")
+    assert pair.common_centroid and pair.sequence() != DiffPair(w=pair.w, fingers=pair.fingers).sequence()
+    assert pair.spice() == (ROOT / "spice" / "diffpair_cc.spice").read_text()
 
 
 # LEF

@@ -714,3 +714,67 @@ def test_six_extracted_sections_find_their_operating_point_unaided(drawn, tmp_pa
     assert voltages["v(n0p)"] == pytest.approx(0.6, abs=1e-3)
     assert voltages["v(n3n)"] == pytest.approx(0.6, abs=1e-3)
     assert 0.9 < voltages["v(x1.dp)"] < 1.2
+
+
+# RAILS
+
+RAILS_LINES = [
+    "X1 DP1 INP VSS VSS sg13_lv_nmos w=1u l=0.13u",
+    "X2 VSS INP DP1 VSS sg13_lv_nmos w=1u l=0.13u",
+    "X3 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.13u",
+    "X4 TP1 VDDC VSS rppd w=2u l=0.89u",
+    "C1 INP VSS 1f",
+]
+
+
+def rails_file(tmp_path, **changes):
+    data = {"generator": "test", "cell": "dlc6",
+            "resistors": [{"a": "VSS", "b": "VSS_S1", "ohm": 0.1, "tc1": 0.0037}],
+            "moves": [{"element": "mos", "gate": "INP", "from": "VSS", "to": "VSS_S1"},
+                      {"element": "rppd", "other": "TP1", "from": "VDDC", "to": "VDDC_S1"}],
+            "labels": [{"net": "VG", "layer": "Metal4", "x": 1.0, "y": 0.0}]}
+    data.update(changes)
+    path = tmp_path / "rails.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_rails_move_sources_and_terminations_onto_their_nodes(tmp_path):
+    rails = extract.load_rails(rails_file(tmp_path))
+    lines = extract.apply_rails(RAILS_LINES, rails, "dlc6")
+    assert lines[0] == "X1 DP1 INP VSS_S1 VSS sg13_lv_nmos w=1u l=0.13u"
+    # Magic may write a finger's source first
+    assert lines[1] == "X2 VSS_S1 INP DP1 VSS sg13_lv_nmos w=1u l=0.13u"
+    assert lines[2] == RAILS_LINES[2]
+    assert lines[3] == "X4 TP1 VDDC_S1 VSS rppd w=2u l=0.89u"
+    assert lines[-1] == "Rrail1 VSS VSS_S1 0.1 tc1=0.0037"
+    assert rails.labels == (("VG", "Metal4", 1.0, 0.0),)
+
+
+def test_a_move_that_matches_nothing_fails(tmp_path):
+    rails = extract.load_rails(rails_file(tmp_path, moves=[
+        {"element": "mos", "gate": "NP9", "from": "VSS", "to": "VSS_S9"}]))
+    with pytest.raises(extract.ExtractError, match="no mos on NP9 with an end on VSS"):
+        extract.apply_rails(RAILS_LINES, rails, "dlc6")
+
+
+@pytest.mark.parametrize("changes, match", [
+    ({"resistors": [{"a": "VSS", "b": "VSS_S1", "ohm": 0.0, "tc1": 0.0037}]}, "resistor VSS-VSS_S1"),
+    ({"resistors": [{"a": "VSS", "b": "VSS_S1", "ohm": "x", "tc1": 0.0037}]}, "lacks or garbles"),
+    ({"resistors": [{"a": "VSS", "ohm": 0.1, "tc1": 0.0037}]}, "lacks or garbles"),
+    ({"moves": [{"element": "diode", "from": "VSS", "to": "X"}]}, "neither mos nor rppd"),
+    ({"moves": [{"element": "mos", "gate": "a b", "from": "VSS", "to": "X"}]}, "not a SPICE name"),
+    ({"labels": [{"net": "VG", "layer": "Poly", "x": 1, "y": 0}]}, "cannot be placed"),
+    ({"labels": "VG"}, "must hold lists"),
+])
+def test_a_garbled_rails_file_is_refused(tmp_path, changes, match):
+    with pytest.raises(extract.ExtractError, match=match):
+        extract.load_rails(rails_file(tmp_path, **changes))
+
+
+def test_a_missing_or_unreadable_rails_file_is_refused(tmp_path):
+    with pytest.raises(extract.ExtractError, match="does not exist"):
+        extract.load_rails(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(extract.ExtractError, match="not readable JSON"):
+        extract.load_rails(tmp_path / "bad.json")

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).parents[1]
 VENV_PYTHON = "build/venv/bin/python "
+MAKE = "make "  # a recipe finds the project environment first, as the next test holds
 
 
 def make(*arguments):
@@ -22,7 +23,7 @@ def test_every_signoff_command_runs_the_project_environment():
     commands += [fault[key] for fault in config.get("fault", []) for key in ("build", "command") if key in fault]
     assert commands
     for command in commands:
-        assert command.startswith(VENV_PYTHON), command
+        assert command.startswith((VENV_PYTHON, MAKE)), command
 
 
 def test_recipes_find_the_project_environment_first():

@@ -160,3 +160,46 @@ def test_bench_refuses_node_that_only_capacitors_reach(tmp_path):
     assert result.returncode != 0
     assert "singular matrix" in result.stderr.lower()
     assert not figures
+
+
+# SECTION SOURCES
+
+RAILED = """.subckt railed INP INN OUTP OUTN VDD VDDC VSS
+X1 D1 INP VSS_S1 VSS sg13_lv_nmos w=1u l=0.13u
+X2 D2 INN VSS_S2 VSS sg13_lv_nmos w=1u l=0.13u
+X3 VG VG VSS_REF VSS sg13_lv_nmos w=1u l=0.13u
+R1 VSS VSS_S1 0.1
+R2 VSS_S1 VSS_S2 0.1
+R3 VSS_S2 VSS_REF 0.1
+.ends railed
+"""
+
+
+def test_source_nodes_are_found_in_section_order():
+    text = RAILED.replace("VSS_S1", "VSS_S10")
+    assert op.source_nodes(RAILED, "railed") == ["VSS_S1", "VSS_S2", "VSS_REF"]
+    assert op.source_nodes(text, "railed") == ["VSS_S2", "VSS_S10", "VSS_REF"]
+
+
+def test_a_netlist_without_rails_has_no_source_nodes():
+    assert op.source_nodes(RAILED.replace("VSS_S1", "VSS").replace("VSS_S2", "VSS").replace("VSS_REF", "VSS"),
+                           "railed") == []
+
+
+def test_section_sources_without_the_reference_s_are_refused():
+    with pytest.raises(BenchError, match="no VSS_REF"):
+        op.source_nodes(RAILED.replace("VSS_REF", "VSS"), "railed")
+
+
+@pytest.mark.parametrize("first, second", [(0.0012, -0.0025), (-0.0025, 0.0012)])
+def test_spread_is_the_largest_distance_from_the_reference(first, second):
+    offsets, spread = op.source_spread({"VSS_S1": first + 0.001, "VSS_S2": second + 0.001, "VSS_REF": 0.001})
+    assert offsets == {"VSS_S1": pytest.approx(first * 1e3), "VSS_S2": pytest.approx(second * 1e3)}
+    assert spread == pytest.approx(2.5)
+
+
+def test_spread_needs_a_reference_and_a_section():
+    with pytest.raises(BenchError, match="no section source"):
+        op.source_spread({"VSS_S1": 0.0})
+    with pytest.raises(BenchError, match="no section source"):
+        op.source_spread({"VSS_REF": 0.0})

@@ -267,9 +267,9 @@ def test_arrangements_draw_their_ports_on_metal(fields):
     assert names == set(section.ports)
 
 
-def test_pitch_of_todays_drawing_is_its_width(drawn, section):
+def test_abutted_sections_do_not_overlap(drawn, section):
     _, cell = drawn
-    assert section.pitch == pytest.approx(cell.dbbox().width() * 1e-6, abs=1e-9)
+    assert cell.dbbox().width() * 1e-6 <= section.pitch + 1e-12
 
 
 def test_pitch_follows_the_gaps():

@@ -203,8 +203,8 @@ def test_study_and_drawing_agree_in_sense(cell, name):
     assert across_study == pytest.approx(across_drawn, rel=0.03)
 
 
-def test_pitch_of_todays_drawing_is_its_width():
-    assert LcSection().pitch == pytest.approx(LcSection().gds().dbbox().width() * 1e-6, abs=1e-9)
+def test_abutted_sections_do_not_overlap():
+    assert LcSection().gds().dbbox().width() * 1e-6 <= LcSection().pitch + 1e-12
 
 
 def test_reversing_the_drain_winding_flips_both_senses():

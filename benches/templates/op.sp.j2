@@ -32,6 +32,9 @@ op
 {% for supply in supplies -%}
 print v({{ supply.net }}) i({{ supply.source }})
 {% endfor -%}
+{% for probe in probes -%}
+print v({{ probe }})
+{% endfor -%}
 .endc
 
 .end

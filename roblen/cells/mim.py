@@ -76,10 +76,13 @@ class MimArray(Primitive):
     def device_name(self):
         return f"cmim_w{round(self.w * 1e9)}n_l{round(self.l * 1e9)}n"
 
+    def requests(self):
+        return [{"name": self.device_name, "pcell": "cmim",
+                 "params": {"w": units.format_si(self.w), "l": units.format_si(self.l)}}]
+
     def draw(self, cell):
         layout = cell.layout()
-        drawn = pcell.draw([{"name": self.device_name, "pcell": "cmim",
-                             "params": {"w": units.format_si(self.w), "l": units.format_si(self.l)}}])
+        drawn = pcell.draw(self.requests())
         device = pcell.place(layout, drawn.cell(self.device_name))
 
         # UNITS

@@ -67,11 +67,13 @@ class RppdTerm(Primitive):
     def device_name(self):
         return f"rppd_w{round(self.w * 1e9)}n_l{round(self.l * 1e9)}n"
 
+    def requests(self):
+        return [{"name": self.device_name, "pcell": "rppd",
+                 "params": {"w": units.format_si(self.w), "l": units.format_si(self.l), "b": "0"}}]
+
     def draw(self, cell):
         layout = cell.layout()
-        drawn = pcell.draw([{"name": self.device_name, "pcell": "rppd",
-                             "params": {"w": units.format_si(self.w), "l": units.format_si(self.l),
-                                        "b": "0"}}])
+        drawn = pcell.draw(self.requests())
         device = pcell.place(layout, drawn.cell(self.device_name))
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
 

@@ -18,7 +18,7 @@ WINDING_BASE = 40.0     # lower edge of the IND regions
 DRAIN_TRACK = (10.5, 13.5)  # Metal3 track that joins both drains to the drain winding
 TRIM_BASE = 18.0        # lower edge of the trim capacitors' Metal5
 TERMINATION_PAD = 20.0  # centre of the termination's A pad
-VDDC_CLEARANCE = 4.0    # VDDC riser past the drain winding's outer lead
+VDDC_CLEARANCE = 2.0    # VDDC riser's TopMetal2 tap to the drain winding's T lead
 STACK = 3.0             # via stack pad
 
 SIDES = {"P": 1, "N": -1}
@@ -31,6 +31,7 @@ FIELDS_OF_PART = {
                       "span": ("winding_span",), "gap": ("winding_gap",)},
     "termination": {"ohms": ("rt_ohm", "rt_width"), "w": ("rt_width",)},
     "trim": {"w": ("ct_side",), "l": ("ct_side",)},
+    "trim_out": {"w": ("ct_out_side",), "l": ("ct_out_side",)},
 }
 
 
@@ -50,7 +51,8 @@ class LcSection(Primitive):
     D on the outer arm of Ls, which reverses the sign of the coupling. drain = False leaves out Ls,
     the device and Rt, as in the last section of a line whose last drain current is moved to the
     others. next_gap is the space from Ls to the next section's Lm when the block abuts sections,
-    which sets the pitch.
+    which sets the pitch. ct_side sizes the trim at the IN end, and ct_out_side the one at the OUT end
+    (the same as ct_side when it is None).
     """
 
     name: str = "lcsection"
@@ -65,6 +67,7 @@ class LcSection(Primitive):
     rt_ohm: float | str = "150"
     rt_width: float | str = "2u"
     ct_side: float | str = "7u"
+    ct_out_side: float | str | None = None     # trim at the OUT end, when it differs from the IN end's
     placement: str = "ends"
     drain: bool = True
     next_gap: float | str = "4.6u"
@@ -78,6 +81,8 @@ class LcSection(Primitive):
             raise CellError(f"placement = {self.placement!r}: one of {', '.join(PLACEMENTS)}", ("placement",),
                             f"one of {', '.join(PLACEMENTS)}")
         given = {field.name: getattr(self, field.name) for field in fields(self)}
+        if self.ct_out_side is None:
+            object.__setattr__(self, "ct_out_side", self.ct_side)
         object.__setattr__(self, "fingers", units.count("fingers", self.fingers, maximum=kit.MAX_NG_NMOS))
         object.__setattr__(self, "w_device", units.length("w_device", self.w_device, minimum=2 * kit.MIN_W_NMOS))
         object.__setattr__(self, "l_device", units.length("l_device", self.l_device, minimum=kit.MIN_L_NMOS,
@@ -86,6 +91,7 @@ class LcSection(Primitive):
         limits = {"winding_width": (kit.MIN_W_TM2, ladder.WIDTH_RANGE[1]), "winding_length": (None, kit.MAX_EXTENT),
                   "winding_span": (kit.MIN_S_TM2, kit.MAX_EXTENT), "winding_gap": (kit.MIN_S_TM2, kit.MAX_EXTENT),
                   "rt_width": (kit.MIN_W_RPPD, kit.MAX_W_RPPD), "ct_side": (kit.MIN_W_MIM, kit.MAX_W_MIM),
+                  "ct_out_side": (kit.MIN_W_MIM, kit.MAX_W_MIM),
                   "next_gap": (kit.MIN_S_TM2, kit.MAX_EXTENT)}
         for field, (minimum, maximum) in limits.items():
             object.__setattr__(self, field, units.length(field, getattr(self, field), minimum, maximum))
@@ -147,14 +153,40 @@ class LcSection(Primitive):
         return MimArray(name=f"{self.name}_ct", w=self.ct_side, l=self.ct_side)
 
     @property
+    def trim_out(self):
+        if self.ct_out_side == self.ct_side:
+            return self.trim
+        return MimArray(name=f"{self.name}_ctout", w=self.ct_out_side, l=self.ct_out_side)
+
+    def trims(self):
+        """The trim capacitor at each end of Lm, as (end, lead, MimArray)."""
+        return (("0", "IN", self.trim), ("1", "OUT", self.trim_out))
+
+    def leads(self):
+        """x of each lead's centre (IN, OUT, and D, T with a drain winding) in um, in the section's own frame."""
+        drawn, _ = self.windings_cell._layout()
+        found = {name: sum(span) / 2 for name, span in zip(("IN", "OUT"), drawn[0].lead_spans())}
+        if self.drain:
+            found.update({name: sum(span) / 2 for name, span in zip(("D", "T"), drawn[1].lead_spans())})
+        return found
+
+    def vddc_riser(self):
+        """(left, right) of the Metal3 VDDC riser in um, between the drain winding's leads."""
+        if not self.drain:
+            return None
+        right = self.leads()["T"] - units.um(self.winding_width) / 2 - VDDC_CLEARANCE
+        return right - STACK, right
+
+    @property
     def ports(self):
         if not self.drain:
             return ("INP", "INN", "OUTP", "OUTN", "VSS")
         return ("INP", "INN", "OUTP", "OUTN", "VDDC", "VSS")
 
     def _side_nets(self, side, nets):
-        return {"IN": nets[f"IN{side}"], "OUT": nets[f"OUT{side}"], "D": f"D{side}", "T": f"T{side}",
-                "VDDC": nets.get("VDDC"), "VSS": nets["VSS"]}
+        # a block names each section's drain and tail nets; a section alone keeps DP, TP, DN, TN
+        return {"IN": nets[f"IN{side}"], "OUT": nets[f"OUT{side}"], "D": nets.get(f"D{side}", f"D{side}"),
+                "T": nets.get(f"T{side}", f"T{side}"), "VDDC": nets.get("VDDC"), "VSS": nets["VSS"]}
 
     # NETLIST
     def spice_lines(self, prefix, nets):
@@ -170,9 +202,9 @@ class LcSection(Primitive):
                 lines += self.termination.spice_lines(f"{prefix}R{side}", {"A": side_nets["T"],
                                                                           "B": side_nets["VDDC"],
                                                                           "VSS": side_nets["VSS"]})
-            for end, node in (("0", "IN"), ("1", "OUT")):
-                lines += self.trim.spice_lines(f"{prefix}C{end}{side}", {"PLUS": side_nets[node],
-                                                                         "MINUS": side_nets["VSS"]})
+            for end, node, trim in self.trims():
+                lines += trim.spice_lines(f"{prefix}C{end}{side}", {"PLUS": side_nets[node],
+                                                                    "MINUS": side_nets["VSS"]})
         return lines
 
     def _winding_nets(self, side_nets):
@@ -203,15 +235,12 @@ class LcSection(Primitive):
     def draw(self, cell):
         layout = cell.layout()
         windings = self.windings_cell
-        drawn, _ = windings._layout()
-        lead = {name: sum(span) / 2 for name, span in zip(("IN", "OUT"), drawn[0].lead_spans())}
-        if self.drain:
-            lead.update({name: sum(span) / 2 for name, span in zip(("D", "T"), drawn[1].lead_spans())})
+        lead = self.leads()
         lead_bottom = WINDING_BASE - 4.0
 
         pair_cell = self.pair_device.gds(layout)
         rt_cell = self.termination.gds(layout)
-        ct_cell = self.trim.gds(layout)
+        ct_cells = {end: trim.gds(layout) for end, _, trim in self.trims()}
         winding_cell = windings.gds(layout)
 
         pads = _labels(pair_cell)
@@ -225,7 +254,7 @@ class LcSection(Primitive):
                      "LA": f"IN{side}", "LB": f"OUT{side}"}
             _flat_copy(cell, winding_cell, db.DTrans(0, WINDING_BASE) if sign > 0
                        else db.DTrans(db.DTrans.M0, 0, -WINDING_BASE), names)
-            self._draw_side(cell, side, sign, lead, lead_bottom, pads, pair_middle, rt_cell, ct_cell)
+            self._draw_side(cell, side, sign, lead, lead_bottom, pads, pair_middle, rt_cell, ct_cells)
 
         if self.drain:
             # VSS label on the first pair's ring
@@ -233,20 +262,21 @@ class LcSection(Primitive):
             drawing.label(cell, "Metal1.text", "VSS", lead["IN"] - pads["GA"][0] + ring_x, ring_y - pair_middle)
 
             # VDDC riser across the axis
-            x = lead["T"] + STACK / 2 + VDDC_CLEARANCE
+            left, right = self.vddc_riser()
             top = TERMINATION_PAD + self._rt_pad_rise(rt_cell) + STACK / 2
-            drawing.box(cell, "Metal3", x, -top, x + STACK, top)
-            drawing.label(cell, "Metal3.text", "VDDC", x + STACK / 2, 0.0)
+            drawing.box(cell, "Metal3", left, -top, right, top)
+            drawing.label(cell, "Metal3.text", "VDDC", (left + right) / 2, 0.0)
 
         # the parts were copied flat
-        for part in (pair_cell, rt_cell, ct_cell, winding_cell):
-            layout.prune_cell(part.cell_index(), -1)
+        parts = [pair_cell, rt_cell, winding_cell, *ct_cells.values()]
+        for index in dict.fromkeys(part.cell_index() for part in parts):
+            layout.prune_cell(index, -1)
 
     def _rt_pad_rise(self, rt_cell):
         pads = _labels(rt_cell)
         return pads["B"][1] - pads["A"][1]
 
-    def _draw_side(self, cell, side, sign, lead, lead_bottom, pads, pair_middle, rt_cell, ct_cell):
+    def _draw_side(self, cell, side, sign, lead, lead_bottom, pads, pair_middle, rt_cell, ct_cells):
         def y(value):
             return sign * value
 
@@ -277,10 +307,11 @@ class LcSection(Primitive):
             self._draw_drain(cell, lead, lead_bottom, pads, y, box, stack, half, rt_cell, sign)
 
         # TRIM: Ct inside the line hairpin at each end, top plate to the lead on TopMetal1
-        ct_box = ct_cell.dbbox()
-        plate = db.Region(ct_cell.begin_shapes_rec(drawing.layer(ct_cell.layout(), "TopMetal1"))).bbox()
-        plate_bottom, plate_top = plate.bottom * drawing.DBU, plate.top * drawing.DBU
-        for gate, toward in (("IN", 1), ("OUT", -1)):
+        for (end, gate, _), toward in zip(self.trims(), (1, -1)):
+            ct_cell = ct_cells[end]
+            ct_box = ct_cell.dbbox()
+            plate = db.Region(ct_cell.begin_shapes_rec(drawing.layer(ct_cell.layout(), "TopMetal1"))).bbox()
+            plate_bottom, plate_top = plate.bottom * drawing.DBU, plate.top * drawing.DBU
             inner = lead[gate] + toward * (half + 3.0)
             left = inner if toward > 0 else inner - ct_box.width()
             dx, dy = left - ct_box.left, TRIM_BASE - ct_box.bottom
@@ -290,7 +321,11 @@ class LcSection(Primitive):
             low, high = plate_bottom + dy, plate_top + dy
             centre = left + ct_box.width() / 2
             box("TopMetal1", min(lead[gate] - half + 0.5, centre), low, max(lead[gate] + half - 0.5, centre), high)
-            cut_low, cut_high = sorted((y(low), y(high)))
+            # a small plate is lower than one TopVia2 needs, so the landing on the lead is taller than the strap
+            landing = max(high - low, kit.RULES["TV2.a"] + 2 * kit.RULES["TV2.c"])
+            middle = (low + high) / 2
+            box("TopMetal1", lead[gate] - half + 0.5, middle - landing / 2, lead[gate] + half - 0.5, middle + landing / 2)
+            cut_low, cut_high = sorted((y(middle - landing / 2), y(middle + landing / 2)))
             drawing.cut_array(cell, "TopVia2", lead[gate] - half + 0.5, cut_low, lead[gate] + half - 0.5, cut_high,
                               kit.RULES["TV2.a"], kit.RULES["TV2.b"], kit.RULES["TV2.c"])
             box("TopMetal2", lead[gate] - half, low, lead[gate] + half, lead_bottom)
@@ -320,8 +355,8 @@ class LcSection(Primitive):
         stack("Metal2", "TopMetal2", lead["T"], a_y)
         box("TopMetal2", lead["T"] - half, a_y - STACK / 2, lead["T"] + half, lead_bottom)
         stack("Metal2", "Metal3", lead["T"], b_y)
-        riser = lead["T"] + STACK / 2 + VDDC_CLEARANCE
-        box("Metal3", lead["T"] - STACK / 2, b_y - STACK / 2, riser + STACK, b_y + STACK / 2)
+        riser_left, _ = self.vddc_riser()
+        box("Metal3", riser_left, b_y - STACK / 2, lead["T"] + STACK / 2, b_y + STACK / 2)
 
 
 def _labels(cell):

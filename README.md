@@ -2,7 +2,7 @@
 
 roblen is a Python library of typed layout primitives for the IHP SG13G2 1.2 V NMOS devices, and the blocks that we build from them. The first block is dlc6, a differential NMOS-only distributed loss-compensation line with six sections for the front end of an ADC-based wireline receiver. Each section is a pi of a TopMetal2 line winding between two shunt capacitances, which are mostly the gates of common-source sg13_lv_nmos devices. The drains feed a second winding that is magnetically coupled to the line winding, so at high frequency the drain current is coupled back into the line and makes up for its loss. The review of the design, with every finding and the test or run that covers it, is doc/design_review.rst. The first section's sign-off and coupling runs are in doc/reports/first-section.md, and the inductance model with its checks in doc/reports/inductance.md.
 
-This release holds the primitives, one differential section, LcSection, taken through layout, our own extraction and `signoff`, the benches that the specification reads, and dlc6's sizing. The arrangement study (doc/reports/arrangement-study.md) chose how the drain windings couple into the line, and `roblen size` wrote the result as designs/dlc6/sizing.json. The block itself is not built yet, so every row of its specification stands open in signoff/pending. The benches run on one section meanwhile, and their figures are in doc/reports/benches.md.
+This release holds the primitives and the block dlc6, drawn whole from its sizing with its own bias and supply rails and taken through layout, our own extraction and `signoff`. The arrangement study (doc/reports/arrangement-study.md) chose how the drain windings couple into the line, the bias comparison (doc/reports/bias-comparison.md) chose the replica bias, and `roblen size` wrote the result as designs/dlc6/sizing.json. The benches of the specification run on the extracted block at the four corners and the sp bench on the 40 mismatch samples. The block's design, figures and budgets are in doc/reports/block.md, and what is still open stands in signoff/pending.
 
 ## Cells
 
@@ -22,6 +22,10 @@ The ports are listed in their schematic order. Their layers and positions as dra
 | shield | patterned Metal1 strips tied to VSS | VSS |
 | lcsection | one differential pi-section of dlc6, half of the device at each end of the line winding | INP INN OUTP OUTN VDDC VSS |
 | lcsection_c | a section of the chosen arrangement: the whole device at the input end, the drain winding 24 um from the line winding | INP INN OUTP OUTN VDDC VSS |
+| mirror, mirror_cc | sg13_lv_nmos current mirror: a diode-connected reference (REF) and outputs of a stated width ratio, with dummies and guard ring, plain and in common centroid | REF OUT1 ... VSS |
+| diffpair_cc | diffpair in common centroid | DA GA DB GB VSS |
+| dlc6 | the block: six sections abutted in the chosen arrangement, the bias, the feeds and the VG decoupling past the output end, and the VSS and VDDC rails | INP INN OUTP OUTN VDD VDDC VSS |
+| dlc6_two | the block's first and last sections abutted, without the bias, for the proof that the coupling across sections reaches the simulation | INP INN OUTP OUTN VDDC VSS |
 
 Every cell is a frozen dataclass whose fields take SI numbers or SPICE strings ("2u", "265p", "1.5k"). A field checks its unit, the kit's minimum and a maximum, and snaps lengths to the 5 nm grid. Each cell writes its own `spice()`, `gds()` and `lef()`, and the schematic is written from the dataclass, apart from the layout. `pins()` lists every port as drawn (below).
 
@@ -51,18 +55,26 @@ A plain number is in SI units, so `DiffPair(w=10)` asks for 10 m and is refused 
 | INN | TopMetal2 | 5 | -22.775 | 8 | 34.45 |
 | OUTP | TopMetal2 | 73 | 22.775 | 8 | 34.45 |
 | OUTN | TopMetal2 | 73 | -22.775 | 8 | 34.45 |
-| VDDC | Metal3 | 158.5 | 0 | 10 | 51.3 |
+| VDDC | Metal3 | 151.25 | 0 | 10.5 | 51.3 |
 | VSS | Metal1 | 80 | 189.4 | 162 | 303.2 |
 | VSS | Metal1 | 80 | -189.4 | 162 | 303.2 |
 | VSS | Metal1 | 5 | 0 | 8.62 | 10.1 |
 
 The line ports are the TopMetal2 leads below the IND regions, the two large VSS pins are the shields under the windings, and the small one is the first pair's guard ring.
 
+## The block
+
+DistLine is the block's cell, made from a sizing by `DistLine.from_sizing()`. Its sections are LcSection cells, identical ones drawn once, placed at the sizing's pitch, and each line winding's output lead is joined to the next section's input lead by a TopMetal1 strap under the drain winding's leads. The strap is a wire in the schematic, so the line winding's model carries the strap's inductance and resistance. VSS runs on TopMetal1 and VDDC on TopMetal2 along the block's axis, widened between the stacks, with a tap at every section and a label at both ends of the block. The bias (LineBias: a Mirror reference, its rppd from VDD and a cap_cmim from VG to VSS) and the two rppd feeds sit past the output end.
+
+    roblen build line --from designs/dlc6/sizing.json -o build/dlc6
+
+writes SPICE, GDS and LEF of every distinct cell of the block, one file each, and the top cell dlc6 that places them. `make line` runs it and merges the GDS files into build/dlc6/dlc6.gds, which equals the dlc6 that `roblen build` draws with every other cell. A missing, empty or garbled sizing, an unknown arrangement, a section count below 2 and an output path that is a file each give one line that names the input, a non-zero exit and no views. `roblen check --gds build/gds/dlc6.gds --cell dlc6 --windings build/windings/dlc6.json` is the own layout check: for every section and side it confirms a closed guard ring round every device group and the Metal1 shield strips under both windings, joined to a substrate tap, and it fails on a ring or strip that is missing or broken, on a section it cannot find and on a GDS it cannot read (`make layout-check`).
+
 ## Windings and extraction
 
 A winding is a one-turn TopMetal2 loop in its own IND region, drawn to the custom-inductor rule of the Layout Rules (section 6.12), so that the kit's LVS deck extracts it as an inductor2 and measures its w, s and d. The outer bar overhangs the arms by 1 um, because the deck measures d = 0 on a loop whose leads sit flush with its sides. The schematic line carries the inductance and resistance as lval and rval, not l and r, because signoff compares an instance's l as a device length. models/inductor.spice holds the series L, the DC resistance and a skin-effect ladder of seven R-L sections, and no capacitance. Every resistance of the model follows the corner's rsh_tm2 and 3800 ppm/K. `python -m roblen.ladder models` fits the ladder to R(f) of the drawn strip and writes the model with its weights (models/ladder.json), so neither file is edited by hand. The ladder is fitted for widths from 2 to 50 um, and a winding wider than 50 um is refused.
 
-signoff cannot extract a cell with windings, so `roblen extract` writes its netlist. Magic extracts a copy of the layout in which every winding is cut at its middle, so each half's capacitance lands on its own end node, and the inductor2 instance is inserted between the two ends. Magic extracts the body of each rppd as a node that only capacitors reach, so `roblen extract` moves the body's capacitance to other nets half and half onto the resistor's two ends, and drops its capacitance to the substrate terminal, which the kit's rppd model already holds. It also sets to zero the junction area and perimeter of any MOS terminal to which Magic gave no diffusion of its own. ext2spice would otherwise hand such a terminal the whole Metal1 area of its net, about 49 650 um2 of VSS on a dummy of lcsection. Any other node that only capacitors reach stops the extraction. With these corrections six extracted sections in cascade find their operating point without a shunt resistance or gmin stepping, which a test of the extraction holds. The coupling between windings is not in any netlist that signoff compares. `roblen build` writes a coupling table per cell (couplings/), with every pair whose |k| exceeds 0.01, and the benches add K lines at the top of the deck, matched to the windings by their nets. The self inductance and k come from roblen.inductance, Greenhouse's sum over each winding's recorded path with every parallel, collinear and 45-degree pair of runs, and `python -m roblen.layoutsum` prints the same sum taken from each cell's GDS beside it.
+signoff cannot extract a cell with windings, so `roblen extract` writes its netlist. Magic extracts a copy of the layout in which every winding is cut at its middle, so each half's capacitance lands on its own end node, and the inductor2 instance is inserted between the two ends. Magic extracts the body of each rppd as a node that only capacitors reach, so `roblen extract` moves the body's capacitance to other nets half and half onto the resistor's two ends, and drops its capacitance to the substrate terminal, which the kit's rppd model already holds. It also sets to zero the junction area and perimeter of any MOS terminal to which Magic gave no diffusion of its own. ext2spice would otherwise hand such a terminal the whole Metal1 area of its net, about 49 650 um2 of VSS on a dummy of lcsection. Any other node that only capacitors reach stops the extraction. With these corrections six extracted sections in cascade find their operating point without a shunt resistance or gmin stepping, which a test of the extraction holds. The coupling between windings is not in any netlist that signoff compares. `roblen build` writes a coupling table per cell (couplings/), with every pair whose |k| exceeds 0.01, and the benches add K lines at the top of the deck, matched to the windings by their nets. For the block, `roblen extract --rails` also carries the resistance of the supply rails and of the VG feed. Each section's sources and each termination's VDDC end are moved onto a node of their own on the drawn rail, and the rail's resistance between neighbouring nodes, integrated over its drawn width at tt with the metal's temperature coefficient, is inserted as plain resistors, which signoff counts as wiring. The self inductance and k come from roblen.inductance, Greenhouse's sum over each winding's recorded path with every parallel, collinear and 45-degree pair of runs, and `python -m roblen.layoutsum` prints the same sum taken from each cell's GDS beside it.
 
 ## Benches
 
@@ -73,9 +85,10 @@ The benches are signoff command benches in benches/. Each writes an ngspice deck
 | sp | `sp` from 0.1 to 60 GHz in 0.1 GHz steps on four single-ended 50 Ohm ports behind 1 uF DC blocks, reduced to mixed mode by scikit-rf and kept as a Touchstone file (sp.s4p) per run. A line whose bandwidth lies past 60 GHz gets a second sweep up to 120 GHz that only bw_ghz and bw_1db_ghz read, `--scale K` multiplies every k of the coupling table by K, and `--vddc off` holds VDDC at 0 V. | gain_1g_db, bw_ghz, ripple_db, rl_in_15g_db, rl_out_15g_db, rl_in_60g_db, rl_out_60g_db, bw_1db_ghz, conversion_db, sdd21_20g_db |
 | noise | `noise` of v(outp, outn) over a 100 Ohm differential source held at 290 K (dtemp), noiseless load | nf_db at 10 GHz |
 | startup | `op`, then a 20 ns `tran` from 0 V supplies (1 ns ramp) with the DC blocks started at their operating-point voltage, and a 100 mV, 20 ps kick on INP at 5 ns | late_pp_mv, and each gate's offset at the kick (the bench fails above 5 mV) |
-| op | `op` | power_mw, and each supply's share |
+| op | `op` | power_mw, and each supply's share; for the block each section's source from the reference's and the largest, source_spread_mv |
 | eye | `tran` of a 10 Gb/s PRBS, 200 mV differential, 5 ps edges, 1 ps step | rise_ps, eye_height_mv, eye_width_ps, delay_ps; `_off` figures with VDDC at 0 V |
 | coupling | `ac` of the P side between 50 Ohm ports, with the table's k, with k = 0 and with every k reversed | s21_20g_db, s21_20g_k0_db, s21_20g_reversed_db; the bench fails unless the three differ |
+| coupling `--rows cross` | `ac` of both sides driven in antiphase, with the table, with only the rows across sections zeroed and with only them reversed | sdd21_20g_db, sdd21_20g_cross0_db, sdd21_20g_cross_reversed_db; the bench fails unless they fall in the order of `--order` |
 
 The benches hold the cell that [vars] line names in signoff/dlc6.toml, the block dlc6 by default. The block biases its own line from VDD (`vg = "block"`). A cell without a mirror, such as lcsection, needs the bench to feed its gate bias through 1 mH feeds at the output ends, so `make section` runs every bench at every corner with `-D line=lcsection -D vg=0.6`. The run times are in doc/reports/benches.md.
 
@@ -91,7 +104,7 @@ Each figure was compared at one point with a result found another way:
 
 ## Sizing
 
-`roblen size --sections 6 --z0 50 --bw 20e9` sizes the line in the arrangement that the study chose (`--arrangement`, default c_input) for a Bragg frequency of 55 GHz (`--fc`). It solves the hairpin's arm for the section inductance L = 2 Z0/wc, the line winding and its TopMetal1 strap to the next section together, and sets C = 2/(wc Z0) with trim capacitors over the gates, the windings and the wiring. It prints, per section, L, C, R at DC and at the band edge, gm, W, Ls, Rt, both trims and every k with its sign, then the reference's equations as estimates (Z0, wc, Zpi, Av, alpha and the optimum section count, and the compensation gain Ac with its zero and pole), and S11, S22 and ripple of the ideal lossless ladder with half-section ends and the bias feed at the output. `--sweep` runs the six-section line in ngspice, with every coupling of the table and with them zeroed, at slow_hot, fast_cold and fast_hot for Rt of 100, 150 and 200 Ohm. It keeps the termination that the study's rule picks and prints the slow_hot bandwidth with VDDC at 0 V and with W halved. sizing.json holds the inputs, the arrangement, the line's drawn sizes, every section's values and windings, and the coupling table. Each key carries its unit (l_h, c_f, w_m).
+`roblen size --sections 6 --z0 50 --bw 20e9` sizes the line in the arrangement that the study chose (`--arrangement`, default c_input) for a Bragg frequency of 55 GHz (`--fc`). It solves the hairpin's arm for the section inductance L = 2 Z0/wc, the line winding and its TopMetal1 strap to the next section together, and sets C = 2/(wc Z0) with trim capacitors over the gates, the windings and the wiring. It prints, per section, L, C, R at DC and at the band edge, gm, W, Ls, Rt, both trims and every k with its sign, then the reference's equations as estimates (Z0, wc, Zpi, Av, alpha and the optimum section count, and the compensation gain Ac with its zero and pole), and S11, S22 and ripple of the ideal lossless ladder with half-section ends and the bias feed at the output. `--sweep` runs the six-section line in ngspice, with every coupling of the table and with them zeroed, at slow_hot, fast_cold and fast_hot for Rt of 100, 150 and 200 Ohm. It keeps the termination that the study's rule picks and prints the slow_hot bandwidth with VDDC at 0 V and with W halved. sizing.json holds the inputs, the arrangement, the line's drawn sizes, every section's values and windings, and the coupling table. Each key carries its unit (l_h, c_f, w_m). `--current`, `--reference-ohm` and `--decoupling` set the device current at tt, the bias reference's rppd and the VG decoupling, and `make sizing` gives them the bias comparison's choice.
 
 A zero, negative or garbled section count, impedance or bandwidth, fewer than 2 or more than 40 sections, a bandwidth or Bragg frequency above the highest one that the device and winding capacitance allow, a bandwidth at or above the Bragg frequency, an unknown arrangement and an ngspice failure in the sweep each give one line that names the input and a non-zero exit. sizing.json is written under a temporary name and renamed, so a refusal leaves an earlier file as it was. On commit 35696a4, on an 8-core machine with nothing else running, the nominal command took 1.0 s and the same with `--sweep --jobs 2` took 32 s.
 
@@ -99,7 +112,7 @@ A zero, negative or garbled section count, impedance or bandwidth, fewer than 2 
 
 ## Set-up on a fresh machine
 
-The main job installs what it needs, builds every view from source, runs the tests and the whole sign-off, and then every bench on one section at every corner (`make section coupling`):
+The main job installs what it needs, builds every view from source, draws the block once more from its sizing, runs the own layout check, the tests and the whole sign-off, and then the coupling proofs (`make coupling`):
 
     bash .ci/run
 
@@ -140,13 +153,15 @@ The picture of lcsection was drawn with
 | target | what it does |
 |---|---|
 | setup | makes build/venv with Python 3.11 and installs roblen with its test dependencies |
-| build | draws every cell into build/gds, build/spice, build/lef, build/windings and build/couplings |
+| build | draws every cell into build/gds, build/spice, build/lef, build/windings, build/couplings and build/rails |
 | views | copies the built SPICE, LEF and coupling tables into the committed spice/, lef/ and couplings/ |
-| extract | writes build/pex/CELL.spice for every cell with windings |
+| extract | writes build/pex/CELL.spice for every cell with windings, with the rails' resistance for the block |
+| line | draws dlc6 from designs/dlc6/sizing.json into build/dlc6, one file a cell, and merges them into build/dlc6/dlc6.gds |
+| layout-check | runs the own layout check on dlc6 and dlc6_two |
 | test | runs pytest |
 | signoff | runs the whole sign-off |
-| coupling | runs the coupling bench on lcsection at every corner, with the table's k, k = 0 and every k reversed |
-| section | runs sp, noise, startup, op and eye on the line at every corner, on the views that build and extract wrote (LINE=lcsection and VG=0.6 until the block is drawn; CORES=2) |
-| eye | runs the 2^15-1 eye with VDDC on and off at every corner, about 35 min a run on one section |
+| coupling | runs the coupling bench on lcsection (the table's k, k = 0 and every k reversed) and on dlc6_two (only the rows across sections zeroed and reversed) at every corner |
+| section | runs sp, noise, startup, op and eye on one section at every corner, on the views that build and extract wrote (LINE=lcsection, VG=0.6, CORES=2) |
+| eye | runs the 2^15-1 eye with VDDC on and off at every corner (LINE and VG as for section) |
 | study | runs the arrangement study and writes its tables (CORES workers) |
 | sizing | writes designs/dlc6/sizing.json with the ngspice sweep |
