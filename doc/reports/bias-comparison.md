@@ -3,24 +3,24 @@
 
 dlc6 sets its own gate bias VG with a diode-connected reference fed from VDD through an rppd, and the compensation devices mirror it. We ran the line of designs/dlc6/sizing.json with three kinds of bias at the four locked corners, through the project's sp and op benches with the corner headers of signoff, and read the device currents and gm by .op of the same netlist.
 
-- Fixed VG: the line without VDD and reference, its gates fed by the bench at 0.7742 V at every corner. That VG gives 0.850 mA per device at tt. The 2 kOhm feeds and the VG decoupling stay in the line, so the outputs are loaded as in the block.
+- Fixed VG: the line without VDD and reference, its gates fed by the bench at 0.7882 V at every corner. That VG gives 0.918 mA per device at tt. The 2 kOhm feeds and the VG decoupling stay in the line, so the outputs are loaded as in the block.
 - Plain replica: a reference at the line devices' length, of 1 um fingers, 1:N by width.
-- Long-channel replica: a reference of longer channel, of 1 um fingers, as many as carry 1/N of the design's 0.85 mA at the fixed VG at tt.
+- Long-channel replica: a reference of longer channel, of 1 um fingers, as many as carry 1/N of the design's 0.918 mA at the fixed VG at tt.
 
 The reference rppd of each replica was set so that the block draws 19 mW at fast_hot, or at most 0.01 mW less, with the reference branch and with VDD and VDDC at the corner's supply. The tt current of each replica follows from that. The fixed VG is the reference point and not a candidate, because the block must set VG itself.
 
-Command: `python -m roblen.bias --jobs 4 --out build/bias --table doc/reports/bias-comparison.md` on commit 9bf2037, with uncommitted changes in roblen/bias.py.
+Command: `python -m roblen.bias --jobs 3 --out build/bias --table doc/reports/bias-comparison.md` on commit 813f2f2.
 
 ## Schemes
 
 | scheme | reference l (um) | reference w (um) | fingers | rppd at tt (ohm) | VG at tt (V) | current per device at tt (mA) | reference current at tt (mA) |
 |---|---|---|---|---|---|---|---|
-| fixed | | | | | 0.7742 | 0.850 | |
-| plain-5 | 0.13 | 2 | 2 | 2414.0 | 0.7882 | 0.918 | 0.1706 |
-| plain-10 | 0.13 | 1 | 1 | 4769.1 | 0.7896 | 0.925 | 0.0860 |
+| fixed | | | | | 0.7882 | 0.918 | |
+| plain-5 | 0.13 | 2 | 2 | 2413.4 | 0.7882 | 0.918 | 0.1706 |
+| plain-10 | 0.13 | 1 | 1 | 4767.9 | 0.7896 | 0.925 | 0.0861 |
 | long-0.26 | 0.26 | 2 | 2 | 2620.8 | 0.7499 | 0.737 | 0.1718 |
 | long-0.5 | 0.5 | 2 | 2 | 3934.4 | 0.7282 | 0.644 | 0.1199 |
-| long-1 | 1 | 4 | 4 | 3507.3 | 0.7140 | 0.586 | 0.1386 |
+| long-1 | 1 | 4 | 4 | 3508.6 | 0.7139 | 0.586 | 0.1385 |
 
 ## Power
 
@@ -28,12 +28,12 @@ Power from every supply pin, in mW. The fixed VG's figure holds VDDC and the ben
 
 | scheme | tt | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|
-| fixed | 12.23 | 9.40 | 16.20 | 20.03 |
-| plain-5 | 13.42 | 9.89 | 18.01 | 18.99 |
-| plain-10 | 13.42 | 9.88 | 18.04 | 18.99 |
+| fixed | 13.22 | 10.10 | 17.50 | 21.18 |
+| plain-5 | 13.42 | 9.89 | 18.02 | 19.00 |
+| plain-10 | 13.43 | 9.88 | 18.04 | 19.00 |
 | long-0.26 | 10.82 | 8.99 | 13.23 | 19.00 |
 | long-0.5 | 9.42 | 8.51 | 10.67 | 18.99 |
-| long-1 | 8.61 | 8.17 | 9.28 | 19.00 |
+| long-1 | 8.61 | 8.17 | 9.27 | 18.99 |
 
 ## Bandwidth and worth at slow_hot
 
@@ -41,12 +41,12 @@ The worth is the figure with the table's couplings less the same netlist with ev
 
 | scheme | bw (GHz) | bw zeroed (GHz) | worth (GHz) | bw 1 dB (GHz) | bw 1 dB zeroed (GHz) | \|Sdd21\| 20 GHz worth (dB) |
 |---|---|---|---|---|---|---|
-| fixed | 54.93 | 52.08 | +2.86 | 45.15 | 41.85 | +0.007 |
-| plain-5 | 54.97 | 52.01 | +2.96 | 45.19 | 41.66 | +0.008 |
-| plain-10 | 54.97 | 52.00 | +2.98 | 45.20 | 41.62 | +0.008 |
-| long-0.26 | 54.87 | 52.19 | +2.68 | 45.08 | 42.20 | +0.004 |
-| long-0.5 | 54.81 | 52.29 | +2.52 | 45.01 | 42.49 | +0.002 |
-| long-1 | 54.76 | 52.37 | +2.40 | 44.96 | 42.73 | +0.001 |
+| fixed | 55.23 | 52.18 | +3.06 | 45.42 | 41.72 | +0.008 |
+| plain-5 | 55.20 | 52.25 | +2.95 | 45.39 | 41.93 | +0.007 |
+| plain-10 | 55.21 | 52.24 | +2.97 | 45.39 | 41.89 | +0.007 |
+| long-0.26 | 55.11 | 52.44 | +2.67 | 45.28 | 42.49 | +0.003 |
+| long-0.5 | 55.05 | 52.54 | +2.51 | 45.21 | 42.79 | +0.001 |
+| long-1 | 55.00 | 52.62 | +2.39 | 45.16 | 43.04 | -0.000 |
 
 ## Ripple and reflection at the fast corners
 
@@ -54,12 +54,12 @@ The largest \|Sdd11\| and \|Sdd22\| from 0.1 to 60 GHz, in dB, and the ripple fr
 
 | scheme | ripple fast_cold (dB) | \|Sdd11\| fast_cold | \|Sdd22\| fast_cold | ripple fast_hot (dB) | \|Sdd11\| fast_hot | \|Sdd22\| fast_hot |
 |---|---|---|---|---|---|---|
-| fixed | 0.465 | -7.62 | -8.31 | 0.479 | -7.85 | -8.49 |
-| plain-5 | 0.473 | -7.58 | -8.25 | 0.474 | -7.87 | -8.52 |
-| plain-10 | 0.474 | -7.57 | -8.25 | 0.475 | -7.87 | -8.52 |
-| long-0.26 | 0.447 | -7.72 | -8.44 | 0.474 | -7.87 | -8.52 |
-| long-0.5 | 0.431 | -7.82 | -8.56 | 0.475 | -7.87 | -8.52 |
-| long-1 | 0.420 | -7.89 | -8.64 | 0.474 | -7.87 | -8.52 |
+| fixed | 0.473 | -7.73 | -8.51 | 0.483 | -7.96 | -8.68 |
+| plain-5 | 0.474 | -7.73 | -8.50 | 0.475 | -8.01 | -8.75 |
+| plain-10 | 0.475 | -7.72 | -8.50 | 0.475 | -8.01 | -8.75 |
+| long-0.26 | 0.448 | -7.90 | -8.71 | 0.475 | -8.01 | -8.75 |
+| long-0.5 | 0.432 | -8.02 | -8.85 | 0.475 | -8.01 | -8.75 |
+| long-1 | 0.421 | -8.10 | -8.95 | 0.475 | -8.01 | -8.75 |
 
 ## Device current and gm
 
@@ -67,12 +67,12 @@ The mean over the twelve compensation devices at each corner, by .op.
 
 | scheme | I tt (mA) | I slow_hot (mA) | I fast_cold (mA) | I fast_hot (mA) | gm tt (mS) | gm slow_hot (mS) | gm fast_cold (mS) | gm fast_hot (mS) | gm fast_cold / slow_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| fixed | 0.850 | 0.687 | 1.072 | 1.325 | 4.95 | 3.68 | 6.20 | 5.55 | 1.685 |
-| plain-5 | 0.918 | 0.712 | 1.173 | 1.237 | 5.15 | 3.74 | 6.51 | 5.38 | 1.739 |
+| fixed | 0.918 | 0.738 | 1.157 | 1.401 | 5.15 | 3.81 | 6.46 | 5.69 | 1.697 |
+| plain-5 | 0.918 | 0.712 | 1.173 | 1.238 | 5.15 | 3.74 | 6.51 | 5.38 | 1.739 |
 | plain-10 | 0.925 | 0.716 | 1.184 | 1.247 | 5.17 | 3.75 | 6.54 | 5.40 | 1.742 |
 | long-0.26 | 0.737 | 0.647 | 0.857 | 1.239 | 4.58 | 3.57 | 5.47 | 5.39 | 1.532 |
 | long-0.5 | 0.644 | 0.615 | 0.693 | 1.245 | 4.24 | 3.48 | 4.83 | 5.40 | 1.387 |
-| long-1 | 0.586 | 0.589 | 0.598 | 1.244 | 4.02 | 3.41 | 4.42 | 5.39 | 1.298 |
+| long-1 | 0.586 | 0.589 | 0.598 | 1.243 | 4.02 | 3.41 | 4.42 | 5.39 | 1.297 |
 
 ## Choice
 
@@ -80,12 +80,12 @@ The rule is the architecture's. Every binding row of the sp and op benches must 
 
 | scheme | worst margin | row | corner | worth at slow_hot (GHz) | power at tt within the 14 mW budget |
 |---|---|---|---|---|---|
-| fixed | -0.002 | power | fast_hot | +2.86 | yes |
-| plain-5 | +0.050 | power | fast_hot | +2.96 | yes |
-| plain-10 | +0.050 | power | fast_hot | +2.98 | yes |
-| long-0.26 | +0.050 | power | fast_hot | +2.68 | yes |
-| long-0.5 | +0.050 | power | fast_hot | +2.52 | yes |
-| long-1 | +0.050 | power | fast_hot | +2.40 | yes |
+| fixed | -0.059 | power | fast_hot | +3.06 | yes |
+| plain-5 | +0.050 | power | fast_hot | +2.95 | yes |
+| plain-10 | +0.050 | power | fast_hot | +2.97 | yes |
+| long-0.26 | +0.050 | power | fast_hot | +2.67 | yes |
+| long-0.5 | +0.050 | power | fast_hot | +2.51 | yes |
+| long-1 | +0.050 | power | fast_hot | +2.39 | yes |
 
-Chosen: plain-10, a reference of 1 finger of 1 um at l = 0.13 um, fed by 4769.1 ohm of rppd (w = 2 um, l = 36.635 um), with 0.925 mA per device at tt.
+Chosen: plain-10, a reference of 1 finger of 1 um at l = 0.13 um, fed by 4767.9 ohm of rppd (w = 2 um, l = 36.625 um), with 0.925 mA per device at tt.
 The next, plain-5, has a worst margin within the tolerance and gains 0.02 GHz less at slow_hot.
