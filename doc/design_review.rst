@@ -1,7 +1,7 @@
 Design review
 =============
 
-The dlc6 architecture was read before any design work by reviewers who had no part in it, and a probe of ``signoff`` on test cells with custom windings ran beside them. Each finding below has a failing case, the fix, and the test or run that covers it. Where the part is not built yet, the issue that will build it is named instead: the inductance model (issue 9), the arrangement study and the sizer (issue 10), and the whole block (a later issue). A second reading of the architecture, later, gave two more cases (C1 and C2), and a second round of the review, after the first section was measured, gave findings 10 to 16 (both at the end).
+The dlc6 architecture was read before any design work by reviewers who had no part in it, and a probe of ``signoff`` on test cells with custom windings ran beside them. Each finding below has a failing case, the fix, and the test or run that covers it. Where the part is not built yet, the issue that will build it is named instead: the inductance model (issue 9), the arrangement study and the sizer (issue 10), and the whole block (a later issue). A second reading of the architecture, later, gave two more cases (C1 and C2), a second round of the review, after the first section was measured, gave findings 10 to 16, and a third round, before the block was drawn, gave findings 17 to 21 (all at the end).
 
 Findings of the architecture review
 -----------------------------------
@@ -27,13 +27,13 @@ Findings of the architecture review
      - high
      - A bare L at the input and a full C at the output give \|S11\| = \|S22\| = -8.1 dB at 11.2 GHz for fc = 28 GHz (lossless ideal ladder). With C/2 ends the same ladder gives -21 and -13 dB.
      - Pi sections with half the capacitance at each end. LcSection carries a trim capacitor and a half device at each end of its line winding.
-     - The LcSection schematic test (one Ct and one W/2 device per end, per side). tests/test_sizing.py: test_ladder_s11_against_the_image_parameters (the sizer's ideal ladder with half-section ends against Zpi and the image phase) and test_ladder_figures_against_the_image_parameters (its S11 and ripple printout). tests/test_sp.py: test_ladder_against_closed_form (an ideal four-section ladder with half-section ends against its ABCD cascade) and test_ladder_matched_where_zpi_meets_the_ports (\|Sdd11\| vanishes where Zpi equals the ports' 50 Ohm). The sp bench runs at every corner on one section (doc/reports/benches.md); on the block it comes with the block.
+     - The LcSection schematic test (one Ct and one W/2 device per end, per side). tests/test_sizing.py: test_ladder_s11_against_the_image_parameters (the sizer's ideal ladder with half-section ends against Zpi and the image phase) and test_ladder_figures_against_the_image_parameters (its S11 and ripple printout). tests/test_sp.py: test_ladder_against_closed_form (an ideal four-section ladder with half-section ends against its ABCD cascade) and test_ladder_matched_where_zpi_meets_the_ports (\|Sdd11\| vanishes where Zpi equals the ports' 50 Ohm). The sp bench runs at every corner on one section (doc/reports/benches.md) and on the extracted block at the four corners and the 40 samples in every ``signoff run`` (doc/reports/block.md).
    * - 3
      - Winding capacitance uncounted or counted twice
      - high
      - Magic extracts the winding metal (50 to 70 fF to the shield) and a model with its own capacitance would add it again. 60 fF extra moves fc from 28 to 25 GHz.
      - ``roblen extract`` runs Magic on a copy whose windings are cut at the middle, so each half's capacitance lands on its own end node, and inserts the inductor2 instance between the ends. The inductor model holds L and R only.
-     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. tests/test_study.py: test_wiring_capacitance_against_the_extracted_section holds the arrangement study's capacitance model to ``roblen extract`` of lcsection_c within 5 % on the line, drain and termination nets. The hold of each node's capacitance to designs/dlc6/sizing.json within 5 % comes with the block (issue 15).
+     - tests/test_extract.py: on a coupled pair the two halves' capacitance adds up to the uncut winding's within 2 %, and the model adds none. tests/test_study.py: test_wiring_capacitance_against_the_extracted_section holds the arrangement study's capacitance model to ``roblen extract`` of lcsection_c within 5 % on the line, drain and termination nets. tests/test_block.py holds each line node of the extracted block to designs/dlc6/sizing.json within 5 %, a section's capacitance on the interior nodes and half of it on the ports.
    * - 4
      - The extraction and the k hand-off cannot pass signoff
      - high
@@ -51,19 +51,19 @@ Findings of the architecture review
      - high
      - With one side opened \|Sdd21\| drops 6 dB flat, and the relative bandwidth row still passes.
      - The locked row passband_gain holds \|Sdd21\| at 1 GHz. The open is planted in the generator.
-     - The block's [[fault]] entry with fails = spec:passband_gain, in a later issue. It stands in signoff/pending until then.
+     - The [[fault]] entry line_open (tests/faults/line_open.patch opens section 3's P line winding at its strap in the generator) with fails = spec:passband_gain, which every ``signoff run`` plants. The patched block reads -6.40 to -6.88 dB at 1 GHz at the four corners.
    * - 7
      - Worst power is at a corner that no run covered
      - medium
      - An rppd-fed mirror gives 14.0 mW at tt and 19.9 mW at ff, res bcs, 125 C, 1.26 V.
      - The locked corner fast_hot and a tt target of 14 mW at most.
-     - The power row at fast_hot, read by the op bench (tests/test_op.py checks power_mw against V times I). The corner is in the locked limits, and the block's figure comes with the block.
+     - The power row at fast_hot, read by the op bench (tests/test_op.py checks power_mw against V times I). The corner is in the locked limits, and the extracted block draws 18.88 mW there (doc/reports/block.md).
    * - 8
      - The W-halved fault may be uncatchable
      - medium
      - With half-section ends and fc = 28 GHz the uncompensated line reaches 21.5 GHz at slow_hot, so halving W keeps the bandwidth above 20 GHz.
      - The sizer prints the slow_hot bandwidth at VDDC = 0 V and at W/2. If it stays above 20 GHz the fault is a listed miss with that analysis. The line is never made lossier.
-     - The sizer prints the slow_hot bandwidth with VDDC at 0 V and with W halved (tests/test_sizing.py: test_nominal_sweep_in_under_two_minutes). For the chosen line the W-halved bandwidth at slow_hot is 56.65 GHz, above the full device's 54.91 GHz (doc/reports/arrangement-study.md), so the fault cannot fail the bandwidth row and its pending row states the listed miss.
+     - The sizer prints the slow_hot bandwidth with VDDC at 0 V and with W halved (tests/test_sizing.py: test_nominal_sweep_in_under_two_minutes). For the chosen line the W-halved bandwidth at slow_hot is 56.65 GHz, above the full device's 54.91 GHz (doc/reports/arrangement-study.md), so the fault cannot fail the bandwidth row. The patch tests/faults/w_halved.patch on the drawn block gives 44.79 GHz at slow_hot against 39.75 GHz with the full device (doc/reports/block.md), and its pending row states the listed miss.
    * - 9
      - k and winding capacitance have no independent check
      - medium

@@ -778,3 +778,16 @@ def test_a_missing_or_unreadable_rails_file_is_refused(tmp_path):
     (tmp_path / "bad.json").write_text("{")
     with pytest.raises(extract.ExtractError, match="not readable JSON"):
         extract.load_rails(tmp_path / "bad.json")
+
+
+def test_a_rails_label_lands_on_its_metal_or_fails(layouts, tmp_path):
+    windings = extract.load_windings(WINDINGS)
+    point = tuple(windings[0].la_point)
+    copy = extract.prepare(layouts["pair"], CELL, windings, tmp_path / "named.gds", labels=[("VG", "TopMetal2", *point)])
+    named = db.Layout()
+    named.read(str(copy))
+    texts = [shape.text_string for shape in named.cell(CELL).shapes(named.layer(*kit.LAYERS["TopMetal2.text"])).each()
+             if shape.is_text()]
+    assert "VG" in texts
+    with pytest.raises(extract.ExtractError, match="label VG at .* is not on Metal4"):
+        extract.prepare(layouts["pair"], CELL, windings, tmp_path / "off.gds", labels=[("VG", "Metal4", *point)])

@@ -92,4 +92,4 @@ Lm(1) receives no injection, because no section lies before it. Ls(6) has no nex
 
 - It ran a schematic line with capacitance coefficients taken from extracted cells. It did not extract each candidate's whole line. The strap's inductance is Grover's free-space bar, without the shield's image, and its capacitance is an estimate. The block's extraction replaces both.
 - It did not try hairpins nested inside each other, which would give \|k\| near 0.3 but put one IND region inside another. It did not try a gap below 3 um or a larger gm, which the power row leaves no room for.
-- The proof that the cross-section coupling reaches `signoff sim` on two abutted sections in the chosen arrangement comes with the block, as does the bias comparison.
+- The proof that the cross-section coupling reaches `signoff sim` on two abutted sections in the chosen arrangement, and the bias comparison, were run with the block (doc/reports/block.md).

@@ -1,6 +1,6 @@
 # Benches
 
-The specification's figures come from six command benches in benches/, which signoff starts once per corner and sample. Each writes an ngspice deck, includes the corner's header and the cell's netlist, adds a K line for every pair of the cell's coupling table at the top of the deck, and prints its figures. Until the block is drawn, the benches hold one section, lcsection, whose line the bench biases at VG = 0.6 V through 1 mH feeds at the output ends, with VDDC at the corner's supply. A single section is not the block. Its figures show that the benches run on an extracted netlist with kit devices and windings at every corner, and they say nothing yet about whether dlc6 meets its specification.
+The specification's figures come from six command benches in benches/, which signoff starts once per corner and sample. Each writes an ngspice deck, includes the corner's header and the cell's netlist, adds a K line for every pair of the cell's coupling table at the top of the deck, and prints its figures. Before the block was drawn, the benches held one section, lcsection, whose line the bench biases at VG = 0.6 V through 1 mH feeds at the output ends, with VDDC at the corner's supply. A single section is not the block. Its figures show that the benches run on an extracted netlist with kit devices and windings at every corner, and they say nothing yet about whether dlc6 meets its specification.
 
 The inductor model in these runs holds the skin-effect ladder of doc/reports/inductance.md. The first runs of these benches, on commit ee24f02, held the DC resistance only. Against those, the ladder lowered |Sdd21| at 20 GHz by 0.14 to 0.18 dB and raised the bandwidth by 0.4 to 1.0 GHz. The one section is limited by its cut-off, and in the ladder each winding's inductance falls with frequency as the current leaves the middle of the strip, by 6 % at 30 GHz for lcsection's windings (roblen.ladder.impedance), which raises the cut-off by about 3 %. No run separated the two effects.
 
@@ -99,5 +99,5 @@ One sp run on the one-section netlist stays well under its 10 s budget. The bloc
 
 ## Not run yet
 
-- The benches on dlc6, whose rows stand in signoff/pending until the block is drawn.
-- The shortest bench at the crossing corners, which comes with the block.
+- The benches on dlc6, whose figures are in doc/reports/block.md.
+- The shortest bench at the crossing corners, which is not run yet.
