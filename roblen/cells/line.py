@@ -2,7 +2,7 @@
 
 import functools
 import math
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
@@ -14,7 +14,6 @@ from .mim import MimArray
 from .rppd import RppdTerm
 from .section import DRAIN_TRACK as DRAIN_STACK
 from .section import SIDES, STACK, WINDING_BASE, LcSection, _labels, _port_text_layers
-from .shield import TAP_UM
 
 # VERTICAL PLAN, um above the axis on the P side
 STRAP = (27.0, 35.0)            # TopMetal1 strap from Lm(i)'s OUT lead to Lm(i+1)'s IN lead
