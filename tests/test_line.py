@@ -254,3 +254,14 @@ def test_pair_of_sections_is_the_block_s_ends(line):
     assert replace(two.sections[0], name="x") == replace(line.sections[0], name="x")
     assert replace(two.sections[1], name="x") == replace(line.sections[-1], name="x")
     assert isinstance(two.sections[0], LcSection)
+
+
+def test_merge_refuses_an_unreadable_part(built, tmp_path):
+    from roblen import merge
+    folder = tmp_path / "gds"
+    shutil.copytree(built / "gds", folder)
+    (folder / "dlc6_feed.gds").write_bytes(b"not a layout")
+    with pytest.raises(merge.MergeError, match="dlc6_feed.gds is not a readable layout"):
+        merge.merge(folder, "dlc6", tmp_path / "out.gds")
+    with pytest.raises(merge.MergeError, match="does not exist"):
+        merge.merge(folder, "dlc7", tmp_path / "out.gds")

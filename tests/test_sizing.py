@@ -158,6 +158,10 @@ def test_gm_outside_the_table_is_refused(current):
     (["--fc", "200e9"], "--fc"),
     (["--sections", "-20e9"], "--sections"),
     (["--bw", "-20e9"], "--bw"),
+    (["--current", "0"], "--current"),
+    (["--current", "lots"], "--current"),
+    (["--reference-ohm", "-2414"], "--reference-ohm"),
+    (["--decoupling", "0"], "--decoupling"),
 ])
 def test_refusals_name_the_input_and_keep_the_earlier_file(arguments, named, tmp_path, capsys):
     out = tmp_path / "sizing.json"
@@ -170,6 +174,16 @@ def test_refusals_name_the_input_and_keep_the_earlier_file(arguments, named, tmp
     assert code != 0
     assert named in err and len(err.strip().splitlines()) == 1
     assert out.read_text() == "earlier\n"
+
+
+def test_bias_inputs_reach_the_record(tmp_path, capsys):
+    out = tmp_path / "sizing.json"
+    code, _, err = run(["size", "--sections", "6", "--z0", "50", "--bw", "20e9", "--current", "0.918e-3",
+                        "--reference-ohm", "2414", "--decoupling", "0.2e-12", "-o", str(out)], capsys)
+    assert code == 0, err
+    line = json.loads(out.read_text())["line"]
+    assert (line["current_a"], line["reference_ohm"], line["decoupling_f"]) == (0.918e-3, 2414.0, 0.2e-12)
+    assert sizing.line_from(json.loads(out.read_text())).reference_ohm() == 2414.0
 
 
 def test_sections_just_inside_the_limits_are_sized(tmp_path, capsys):
