@@ -186,42 +186,16 @@ def check_corners(corner_table):
 
 def run_bench(bench, line, corner, folder, python=None):
     """One project bench on a line; a fixed-VG line is fed by the bench at its VG."""
-    if not isinstance(line, FixedLine):
-        figures = study.run_bench(bench, line, corner, folder, python)
-    else:
-        figures = _run_fed(bench, line, corner, folder, python)
+    extra = ["--vg", f"{line.vg_v:.{VG_DECIMALS}f}"] if isinstance(line, FixedLine) else []
+    try:
+        figures = study.run_bench(bench, line, corner, folder, python, extra)
+    except study.StudyError as error:
+        raise BiasError(str(error)) from None
     wanted = SP_FIGURES if bench == "sp" else ("power_mw",)
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise BiasError(f"{bench} at {corner['name']} in {folder} printed no {', '.join(missing)}")
     return figures
-
-
-def _run_fed(bench, line, corner, folder, python):
-    # study.run_bench has no way to pass --vg, so this is its copy with the bench's feed added
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist, table = line.netlist()
-    (folder / "cells.spice").write_text(netlist)
-    (folder / "header.spice").write_text(study.header(corner))
-    (folder / "couplings.json").write_text(json.dumps(table, indent=1) + "\n")
-    env = dict(os.environ, SIGNOFF_VDD=f"{corner['vdd']:g}", SIGNOFF_TEMP=f"{corner['temp']:g}",
-               SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-               SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_CORNER=corner["name"])
-    command = [python or sys.executable, str(study.BENCHES / f"{bench}.py"), study.CELL,
-               "--table", str(folder / "couplings.json"), "--vg", f"{line.vg_v:.{VG_DECIMALS}f}"]
-    if bench == "sp":
-        command += ["--scale", f"{line.k_scale:g}", "--vddc", "on" if line.vddc_on else "off"]
-    try:
-        result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True,
-                                timeout=study.BENCH_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BiasError(f"{bench} at {corner['name']} in {folder}: ran past {study.BENCH_TIMEOUT_S} s") from None
-    (folder / f"{bench}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        reason = " ".join((result.stderr or result.stdout).split())[:300]
-        raise BiasError(f"{bench} at {corner['name']} in {folder} failed: {reason}")
-    return study.parse_figures(result.stdout, f"{bench} at {corner['name']} in {folder}")
 
 
 def spiceinit():

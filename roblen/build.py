@@ -191,27 +191,39 @@ def line_main(argv):
         print(f"roblen build line: {one_line(error)}", file=sys.stderr)
         return 1
 
-    out = Path(arguments.out)
+    def write(fresh):
+        start = time.monotonic()
+        try:
+            write_line(line, fresh)
+        except Exception as error:
+            raise BuildError(f"{line.name}: {error}") from error
+        print(f"built {line.name} and {len(line.distinct())} cells in {time.monotonic() - start:.1f} s", flush=True)
+
+    return build_into(Path(arguments.out), write, "roblen build line")
+
+
+def build_into(out, write, program):
+    """Runs write(fresh) in a scratch folder inside out and swaps the views it wrote into place.
+
+    Views are drawn and staged in a scratch folder inside out, so that the swap at the end is a few renames
+    on one file system and a failed build leaves every earlier view in place.
+    """
     try:
         missing = missing_folders(out)
         scratch = open_scratch(out, missing)
     except BuildError as error:
-        print(f"roblen build line: {one_line(error)}", file=sys.stderr)
+        print(f"{program}: {one_line(error)}", file=sys.stderr)
         return 1
+
     done = keep_scratch = False
     try:
-        start = time.monotonic()
-        try:
-            write_line(line, scratch / "fresh")
-        except Exception as error:
-            raise BuildError(f"{line.name}: {error}") from error
+        write(scratch / "fresh")
         views = stage(out, scratch / "fresh", scratch / "staged")
         swap(out, scratch / "staged", scratch / "earlier", views)
         done = True
-        print(f"built {line.name} and {len(line.distinct())} cells in {time.monotonic() - start:.1f} s", flush=True)
     except BuildError as error:
         keep_scratch = isinstance(error, RestoreError)
-        print(f"roblen build line: {one_line(error)}", file=sys.stderr)
+        print(f"{program}: {one_line(error)}", file=sys.stderr)
         return 1
     finally:
         if not keep_scratch:
@@ -252,19 +264,7 @@ def main(argv=None):
             return 2
         chosen = [cell for cell in chosen if cell.name in arguments.only]
 
-    out = Path(arguments.out)
-    try:
-        missing = missing_folders(out)
-        scratch = open_scratch(out, missing)
-    except BuildError as error:
-        print(f"roblen build: {one_line(error)}", file=sys.stderr)
-        return 1
-
-    # Views are drawn and staged in a scratch folder inside out, so that the swap at the end is a few renames
-    # on one file system and a failed build leaves every earlier view in place.
-    done = keep_scratch = False
-    try:
-        fresh = scratch / "fresh"
+    def write(fresh):
         for index, cell in enumerate(chosen, 1):
             print(f"{cell.name} {index}/{len(chosen)}", flush=True)
             start = time.monotonic()
@@ -274,20 +274,7 @@ def main(argv=None):
                 raise BuildError(f"{cell.name}: {error}") from error
             print(f"built {cell.name} in {time.monotonic() - start:.1f} s", flush=True)
 
-        views = stage(out, fresh, scratch / "staged")
-        swap(out, scratch / "staged", scratch / "earlier", views)
-        done = True
-    except BuildError as error:
-        keep_scratch = isinstance(error, RestoreError)
-        print(f"roblen build: {one_line(error)}", file=sys.stderr)
-        return 1
-    finally:
-        if not keep_scratch:
-            shutil.rmtree(scratch, ignore_errors=True)
-            if not done:
-                remove_created(missing)
-    return 0
-
+    return build_into(Path(arguments.out), write, "roblen build")
 
 if __name__ == "__main__":
     sys.exit(main())

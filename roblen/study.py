@@ -487,8 +487,11 @@ def parse_figures(text, source):
     return values
 
 
-def run_bench(bench, line, corner, folder, python=None):
-    """Runs one command bench of benches/ on the line at a corner in its own folder, as signoff would."""
+def run_bench(bench, line, corner, folder, python=None, extra=()):
+    """Runs one command bench of benches/ on the line at a corner in its own folder, as signoff would.
+
+    extra is added to the bench's command line, such as the gate bias that a bench feeds.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist, table = line.netlist()
@@ -503,6 +506,7 @@ def run_bench(bench, line, corner, folder, python=None):
         command += ["--scale", f"{line.k_scale:g}", "--vddc", "on" if line.vddc_on else "off"]
     elif line.k_scale != 1.0 or not line.vddc_on:
         raise StudyError(f"the {bench} bench runs the line as designed only")
+    command += list(extra)
     try:
         result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=BENCH_TIMEOUT_S)
     except subprocess.TimeoutExpired:
