@@ -156,7 +156,7 @@ Measured on an 8-core machine with nothing else running, on the extracted block 
 | one 20 ns start-up run | under 3 min | 82 s at tt, 99 s at slow_hot |
 | one 2^7-1 eye run, drains on | under 4 min | 69 s at tt, 54 s at slow_hot |
 | build of dlc6 from sizing.json (`roblen build --only dlc6`, a fresh process) | under 60 s | 7.0 s, and 7.3 s for `roblen build line` |
-| the whole `.ci/run` on two cores | under 60 min | 18 min 23 s on commit 2c0ee4f |
+| the whole `.ci/run` on two cores | under 60 min | 16 min 9 s on commit 5415a5a, with the line_open fault planted and run again |
 | area | 450000 um2 (stretch) | 403099 um2 |
 | power | 20 mW at fast_hot, 14 mW at tt | 18.88 mW and 13.37 mW |
 
