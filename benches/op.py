@@ -33,10 +33,6 @@ def source_nodes(netlist_text, cell):
     found = set()
     for instance in subckt.instances:
         found.update(net.upper() for net in instance.nets if SOURCE.match(net))
-    for line in netlist_text.splitlines():
-        tokens = line.split()
-        if tokens and tokens[0][0].upper() in "RC":
-            found.update(net.upper() for net in tokens[1:3] if SOURCE.match(net))
     if found and "VSS_REF" not in found:
         raise BenchError(f"{cell} has section source nodes but no VSS_REF to hold them against")
     return sorted(found, key=lambda net: (net == "VSS_REF", int(net[5:]) if net[5:].isdigit() else 0))

@@ -33,6 +33,11 @@ def one_line(text):
 def write_cell(cell, folder):
     """Writes one cell's views below folder; windings and couplings only for a cell with windings."""
     cell.write_views(folder)
+    write_tables(cell, folder)
+
+
+def write_tables(cell, folder):
+    """The windings and coupling table of a cell with windings, and the rails of a block with them."""
     windings = cell.windings() if hasattr(cell, "windings") else []
     if windings:
         from . import coupling
@@ -140,14 +145,12 @@ def write_line(line, folder):
     """
     import klayout.db as db
 
-    from . import coupling
     from . import layout as drawing
     from . import lef as lef_writer
-    from . import pcell
-    pcell.prefetch(line.requests())
-    for view in VIEWS:
+    for view in ("gds", "spice", "lef"):
         (folder / view).mkdir(parents=True, exist_ok=True)
 
+    # drawing the block draws every kit device of its parts in one PCell run, which their own views then find
     layout = drawing.new_layout()
     top = line.gds(layout)
     options = db.SaveLayoutOptions()
@@ -165,11 +168,7 @@ def write_line(line, folder):
     options.select_cell(top.cell_index())
     layout.write(str(folder / "gds" / f"{line.name}.gds"), options)
     (folder / "spice" / f"{line.name}.spice").write_text(line.spice())
-
-    windings = line.windings()
-    (folder / "windings" / f"{line.name}.json").write_text(json.dumps(windings, indent=1) + "\n")
-    coupling.write(folder / "couplings" / f"{line.name}.json", line.name, windings)
-    (folder / "rails" / f"{line.name}.json").write_text(json.dumps(line.rails(), indent=1) + "\n")
+    write_tables(line, folder)
 
 
 def line_main(argv):
@@ -275,6 +274,7 @@ def main(argv=None):
             print(f"built {cell.name} in {time.monotonic() - start:.1f} s", flush=True)
 
     return build_into(Path(arguments.out), write, "roblen build")
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -16,16 +16,10 @@ class MergeError(RuntimeError):
 def merge(folder, top_name, out):
     folder = Path(folder)
     top_file = folder / f"{top_name}.gds"
-    if not top_file.is_file():
-        raise MergeError(f"{top_file} does not exist")
-    layout = db.Layout()
     try:
-        layout.read(str(top_file))
-    except RuntimeError as error:
-        raise MergeError(f"{top_file} is not a readable layout: {str(error).splitlines()[0]}") from None
-    top = layout.cell(top_name)
-    if top is None:
-        raise MergeError(f"{top_file} has no cell {top_name}")
+        layout, top = drawing.read_cell(top_file, top_name)
+    except drawing.LayoutError as error:
+        raise MergeError(str(error)) from None
 
     # the top file holds its parts as empty references, which each part's own file fills
     for path in sorted(folder.glob("*.gds")):

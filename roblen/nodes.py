@@ -1,7 +1,8 @@
 """The capacitance on a line node of an extracted netlist, as the sizing counts it."""
 
 from . import extract, kit, study, units
-from .cells import mim
+from .cells.base import CellError
+from .cells.mim import MimArray
 
 
 class NodeError(ValueError):
@@ -59,13 +60,12 @@ def node_capacitance(lines, node):
             elif kind == "X" and len(tokens) > 4 and tokens[3].lower() == "cap_cmim" and node in tokens[1:3]:
                 seen = True
                 values = _parameters(line, tokens[4:])
-                side_w, side_l = (units.um(units.parse(key, values[key], "m")) for key in ("w", "l"))
-                unit = mim.AREA_F_PER_UM2 * side_w * side_l + mim.PERIMETER_F_PER_UM * 2 * (side_w + side_l)
-                trim += unit * int(values.get("m", "1"))
+                unit = MimArray(name="trim", w=values["w"], l=values["l"])
+                trim += unit.capacitance_f * int(values.get("m", "1"))
             elif kind == "X" and len(tokens) > 5 and tokens[5].lower() == kit.NMOS and tokens[2] == node:
                 seen = True
                 width += units.parse("w", _parameters(line, tokens[6:])["w"], "m")
-        except (units.UnitError, KeyError, ValueError) as error:
+        except (units.UnitError, CellError, KeyError, ValueError) as error:
             raise NodeError(f"cannot read {line!r}: {error}") from None
     if not seen:
         raise NodeError(f"node {node} is on no capacitor, trim or gate")

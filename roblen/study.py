@@ -46,7 +46,6 @@ FEED_WIRING_F = 4.7e-15            # feed resistor's route and contact on each o
 
 # DEVICES
 CGG_F_PER_M = 1.5e-9        # gate capacitance with its Miller part, for the trim estimate only
-PERIMETER_F_PER_UM = 40e-18  # cap_cmim's edge term, as MimArray counts it
 TRIM_SIDE_MIN_M = 1.145e-6    # the least square cap_cmim whose area passes MIM.f
 
 
@@ -373,9 +372,7 @@ def trim_side(capacitance_f):
     """Side of the square cap_cmim whose area and perimeter give a capacitance, at least what MIM.f allows."""
     if not capacitance_f > 0:
         raise StudyError(f"a trim of {capacitance_f * 1e15:.3g} fF cannot be drawn")
-    area, edge = kit.CMIM_F_PER_M2 * 1e-12, PERIMETER_F_PER_UM
-    side_um = (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * capacitance_f)) / (2 * area)
-    return max(units.snap(side_um * 1e-6), TRIM_SIDE_MIN_M)
+    return max(units.snap(MimArray.square_side_um(capacitance_f) * 1e-6), TRIM_SIDE_MIN_M)
 
 
 # VGS of a diode-connected sg13_lv_nmos, w = 10 um, l = 0.13 um, at tt and 27 C, by ngspice .op on the

@@ -265,3 +265,14 @@ def test_merge_refuses_an_unreadable_part(built, tmp_path):
         merge.merge(folder, "dlc6", tmp_path / "out.gds")
     with pytest.raises(merge.MergeError, match="does not exist"):
         merge.merge(folder, "dlc7", tmp_path / "out.gds")
+
+
+def test_a_line_inside_a_larger_cell_keeps_its_straps(line):
+    ports = {port: f"TOP_{port}" for port in line.ports}
+    inner = line.spice_lines("X1", ports)
+    alone = line.spice_lines("", {port: port for port in line.ports})
+    strapped = [text for text in alone if text.startswith("XS1PL1 ")][0]
+    placed = [text for text in inner if text.startswith("XX1S1PL1 ")][0]
+    assert placed.split()[1:3] == ["TOP_INP", "X1NP1"]
+    assert placed.split()[5:] == strapped.split()[5:]
+    assert len(inner) == len(alone)

@@ -295,15 +295,21 @@ class DistLine(Primitive):
         return nets
 
     # NETLIST
+    @staticmethod
+    def _renamer(prefix, nets):
+        """The block's net names as a larger cell sees them: its ports through nets, the rest prefixed."""
+        nets = nets or {}
+        return lambda net: nets.get(net, f"{prefix}{net}")
+
     def spice_lines(self, prefix, nets):
-        rename = (lambda net: nets.get(net, f"{prefix}{net}" if prefix else net))
-        windings = {record["instance"]: record["line"] for record in self.windings()}
+        rename = self._renamer(prefix, nets)
+        # a line winding's model carries its strap, so its line comes from the block's own records
+        windings = {record["instance"]: record["line"] for record in self.windings(prefix, nets)}
         lines = []
         for index, section in enumerate(self.sections, start=1):
             local = {key: rename(value) for key, value in self.section_nets(index).items()}
             for line in section.spice_lines(f"{prefix}S{index}", local):
-                instance = line.split()[0]
-                lines.append(windings.get(instance, line) if not prefix else line)
+                lines.append(windings.get(line.split()[0], line))
         if self.bias is not None:
             lines += self.bias.spice_lines(f"{prefix}B", {"VG": rename("VG"), "VDD": rename("VDD"),
                                                           "VSS": rename("VSS")})
@@ -314,14 +320,16 @@ class DistLine(Primitive):
 
     def windings(self, prefix="", nets=None):
         """Every winding of the block in its own frame (um); a line winding's path runs on along its strap."""
+        rename = self._renamer(prefix, nets)
         records = []
         for index, section in enumerate(self.sections, start=1):
             x0 = self.origin(index)
             leads = section.leads()
-            for record in section.windings(f"S{index}", self.section_nets(index)):
+            local = {key: rename(value) for key, value in self.section_nets(index).items()}
+            for record in section.windings(f"{prefix}S{index}", local):
                 record = _shifted(record, x0)
                 side = "P" if record["path"][0][1] > 0 else "N"
-                role = "line" if record["la_net"] == self.node(side, index - 1) else "drain"
+                role = "line" if record["la_net"] == local[f"IN{side}"] else "drain"
                 record.update({"section": index, "side": side, "role": role})
                 if role == "line" and index < self.count:
                     next_in = self.origin(index + 1) + self.sections[index].leads()["IN"]

@@ -63,6 +63,12 @@ class MimArray(Primitive):
         unit = AREA_F_PER_UM2 * width_um * length_um + PERIMETER_F_PER_UM * 2 * (width_um + length_um)
         return unit * self.units_count
 
+    @staticmethod
+    def square_side_um(capacitance_f):
+        """Side in um of one square unit whose area and edge give capacitance_f, the inverse of capacitance_f."""
+        area, edge = AREA_F_PER_UM2, PERIMETER_F_PER_UM
+        return (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * capacitance_f)) / (2 * area)
+
     @property
     def ports(self):
         return ("PLUS", "MINUS")
