@@ -39,7 +39,7 @@ The VG decoupling is 0.2 pF, which with the rppd gives a time constant of about 
 
 ## Supply rails
 
-VSS runs on TopMetal1 and VDDC on TopMetal2 along the axis, under and over each other, and both are taken at both ends of the block. The spine of each is as wide as the gate stacks allow (6.3 um and 5.6 um), and VSS widens to 29 um wherever no stack is near. Every section has a VSS stack beside its device ring and a VDDC stack on its Metal3 riser, and the reference has its own VSS stack. `roblen extract --rails` puts each section's sources and terminations on a node of their own and inserts the drawn rail's resistance between them, at tt with the metal's temperature coefficient.
+VSS runs on TopMetal1 and VDDC on TopMetal2 along the axis, under and over each other, and both are taken at both ends of the block. The spine of each is as wide as the gate stacks allow (6.3 um and 5.6 um), and VSS widens to 29 um wherever no stack is near. Every section has a VSS stack beside its device ring and a VDDC stack on its Metal3 riser, and the reference has its own VSS stack. `roblen extract --rails` puts each section's sources and terminations on a node of their own and inserts the drawn rail's resistance between them, at tt with the metal's temperature coefficient. The table is `DistLine.rails()` of the block of commit f9bcc11.
 
 | rail | between | resistance at tt (mOhm) |
 |---|---|---|
@@ -112,7 +112,7 @@ At slow_hot, where the bandwidth row binds, the coupling adds 1.31 GHz to the -3
 
 ### The study's line and the drawn one
 
-The arrangement study and the sizing's sweep gave this line 55.2 GHz at slow_hot and a return loss to 60 GHz of 7.7 dB at fast_cold. The extracted block reaches 39.75 GHz and 1.32 dB. Its node capacitances match the sizing within 5 %, and its line windings carry 299.4 pH with the strap against the sizing's 289.4 pH, so the difference lies in where the capacitance sits. In the study the strap is a series inductance between two nodes, the output lead of Lm(i) with its trim and the input lead of Lm(i+1) with the device, each holding half of the node's capacitance. In the extracted netlist the strap is a wire, so both halves share one node and the strap's inductance lies in the line winding's model ahead of it. That ladder has a Bragg frequency of 1/(pi sqrt(LC)) = 53.8 GHz with L = 299.4 pH and C = 117.0 fF, while the study's line of split sections held 7.7 dB of return loss up to 60 GHz. The layout has the split of the study, so we expect the drawn line to do better than its extracted figures. That is reasoned from the two netlists and was not simulated. An extraction that keeps the strap's inductance between the two leads needs an element there that the schematic and signoff's pex can both hold, and no kit device serves.
+The sizing's sweep (`make sizing` on the tree of commit f9bcc11, whose result is the committed designs/dlc6/sizing.json) gave this line 55.2 GHz at slow_hot and a return loss to 60 GHz of 7.7 dB at fast_cold. The extracted block reaches 39.75 GHz and 1.32 dB in the CI run of commit 2c0ee4f. Its node capacitances match the sizing within 5 %, and its line windings carry 299.4 pH with the strap against the sizing's 289.4 pH, so the difference lies in where the capacitance sits. In the study the strap is a series inductance between two nodes, the output lead of Lm(i) with its trim and the input lead of Lm(i+1) with the device, each holding half of the node's capacitance. In the extracted netlist the strap is a wire, so both halves share one node and the strap's inductance lies in the line winding's model ahead of it. That ladder has a Bragg frequency of 1/(pi sqrt(LC)) = 53.8 GHz with L = 299.4 pH and C = 117.0 fF, while the study's line of split sections held 7.7 dB of return loss up to 60 GHz. The layout has the split of the study, so we expect the drawn line to do better than its extracted figures. That is reasoned from the two netlists and was not simulated. An extraction that keeps the strap's inductance between the two leads needs an element there that the schematic and signoff's pex can both hold, and no kit device serves.
 
 ## Sources along the rails
 
@@ -144,7 +144,7 @@ The order holds at every corner. Two sections hold one row across sections a sid
 | section 3's P termination shorted | tests/faults/rt_shorted.patch | listed miss: input_passive 1.45 dB and input_match 22.8 dB at their worst corners |
 | every compensation device at half W | tests/faults/w_halved.patch | listed miss: 44.79 GHz at slow_hot against 39.75 GHz |
 
-The shorted termination leaves eleven damped drain windings and the line's own loss, and even with every termination of one side or of both sides shorted in the netlist by hand, the return loss to 60 GHz stays at 1.33 dB or more. Halving W lightens the gates' load on the line more than it weakens the compensation, so the bandwidth rises. Neither design is made weaker to catch them, and both stand in signoff/pending with their figures. The faults' figures come from the patched copies built in sandboxes, not from CI, except the two caught ones, which every `signoff run` plants again.
+The shorted termination leaves eleven damped drain windings and the line's own loss, and even with every termination of one side or of both sides shorted in the netlist by hand, the return loss to 60 GHz stays at 1.33 dB or more. Halving W lightens the gates' load on the line more than it weakens the compensation, so the bandwidth rises. Neither design is made weaker to catch them, and both stand in signoff/pending with their figures. The figures of the two misses come from copies of the tree of commit f9bcc11 with the patch applied, built with `make build extract` and run through the sp bench under `signoff`, outside CI. The two caught faults are planted again in every `signoff run`, and the line_open figures are those of the CI run of commit 5415a5a.
 
 ## Budgets
 
