@@ -1,0 +1,2 @@
+* tt sample 10002
+.option seed=10002

@@ -1,0 +1,2 @@
+* tt sample 10001
+.option seed=10001

@@ -1,0 +1,2 @@
+* tt sample 10003
+.option seed=10003
