@@ -1,0 +1,4 @@
+* no .subckt dlc6
+.subckt dlc7 INP INN OUTP OUTN VDD VDDC VSS
+R1 INP OUTP 1
+.ends dlc7

@@ -1,0 +1,3 @@
+* INP and INN nets traded
+xdut inn inp outp outn vdd vddc 0 dlc6
+.end
