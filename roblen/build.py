@@ -1,9 +1,11 @@
 """roblen build: every cell of the catalogue, written to build/ in one go."""
 
 import argparse
+import contextlib
 import json
 import os
 import shutil
+import signal
 import sys
 import tempfile
 import time
@@ -87,6 +89,20 @@ def open_scratch(out, missing):
 
 
 # SWAP
+@contextlib.contextmanager
+def interrupt_held():
+    """Holds SIGINT back until the block ends.
+
+    Ctrl-C halfway through the renames would leave some views moved aside into the scratch folder,
+    which the cleanup then removes. Held back, it lands after the swap instead.
+    """
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+
+
 def stage(out, fresh, staged):
     """Makes a complete copy of every view the build wrote, with the earlier files of cells not rebuilt."""
     views = []
@@ -218,8 +234,9 @@ def build_into(out, write, program):
     try:
         write(scratch / "fresh")
         views = stage(out, scratch / "fresh", scratch / "staged")
-        swap(out, scratch / "staged", scratch / "earlier", views)
-        done = True
+        with interrupt_held():
+            swap(out, scratch / "staged", scratch / "earlier", views)
+            done = True
     except BuildError as error:
         keep_scratch = isinstance(error, RestoreError)
         print(f"{program}: {one_line(error)}", file=sys.stderr)

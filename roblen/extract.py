@@ -76,6 +76,8 @@ def load_windings(path):
         raise ExtractError(f"windings file {path} is not readable JSON: {error}") from None
     if not isinstance(records, list):
         raise ExtractError(f"windings file {path} must hold a list of windings, not {type(records).__name__}")
+    if not records:
+        raise ExtractError(f"windings file {path} lists no winding")
 
     windings = [_winding(path, index, record) for index, record in enumerate(records)]
     seen = set()
@@ -130,9 +132,10 @@ def _numbers(where, key, value, count):
     return tuple(float(item) for item in value)
 
 
-# SCHEMATIC PORTS
+# SCHEMATIC
 
-def schematic_ports(path, cell):
+def schematic(path, cell):
+    """Ports and element lines of the cell's .subckt in a SPICE schematic."""
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"schematic {path} does not exist")
@@ -140,7 +143,8 @@ def schematic_ports(path, cell):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise ExtractError(f"schematic {path} is not readable: {error}") from None
-    for line in _spice_lines(text):
+    lines = _spice_lines(text)
+    for index, line in enumerate(lines):
         tokens = line.split()
         if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == cell.lower():
             ports = []
@@ -148,8 +152,59 @@ def schematic_ports(path, cell):
                 if "=" in token or token.lower() == "params:":
                     break
                 ports.append(token)
-            return ports
+            body = []
+            for element in lines[index + 1:]:
+                if element.lower().startswith(".ends"):
+                    break
+                body.append(element)
+            return ports, body
     raise ExtractError(f"schematic {path} has no .subckt {cell}")
+
+
+def schematic_ports(path, cell):
+    return schematic(path, cell)[0]
+
+
+def check_windings(path, windings, body, cell):
+    """Refuses a windings file whose windings are not the cell's inductor2 calls in its schematic.
+
+    The file does not name its cell, so a file of another cell shows itself by an instance, a net or a
+    size that the schematic does not have.
+    """
+    calls = {}
+    for line in body:
+        if line[0].upper() == "X":
+            name, nets, model, parameters = _call(line)
+            if model.lower() == "inductor2":
+                calls[name.lower()] = (name, nets, parameters)
+
+    other = f"windings file {path} is for another cell, not {cell}"
+    for winding in windings:
+        if winding.instance.lower() not in calls:
+            raise ExtractError(f"{other}: the schematic's .subckt {cell} has no winding {winding.instance}")
+        name, nets, parameters = calls[winding.instance.lower()]
+        _, own_nets, _, own_parameters = _call(winding.line)
+        if [net.lower() for net in own_nets] != [net.lower() for net in nets]:
+            raise ExtractError(f"{other}: its {winding.instance} joins {' '.join(own_nets)} "
+                               f"where the schematic's joins {' '.join(nets)}")
+        for key in sorted(set(own_parameters) | set(parameters)):
+            if not _same_value(key, own_parameters.get(key), parameters.get(key)):
+                raise ExtractError(f"{other}: its {winding.instance} has {key}={own_parameters.get(key, 'nothing')} "
+                                   f"where the schematic's has {key}={parameters.get(key, 'nothing')}")
+
+    listed = {winding.instance.lower() for winding in windings}
+    for key, (name, _, _) in calls.items():
+        if key not in listed:
+            raise ExtractError(f"{other}: it lacks the winding {name} of the schematic's .subckt {cell}")
+
+
+def _same_value(key, first, second):
+    if first is None or second is None:
+        return first is second
+    try:
+        return math.isclose(units.parse(key, first, None), units.parse(key, second, None), rel_tol=1e-9)
+    except units.UnitError:
+        return first.lower() == second.lower()
 
 
 def _spice_lines(text):
@@ -783,11 +838,12 @@ def apply_rails(lines, rails, cell):
 
 # NETLIST
 
-def extract(gds, cell, windings_path, schematic, out, work=None, rails_path=None):
+def extract(gds, cell, windings_path, schematic_path, out, work=None, rails_path=None):
     """Writes the extracted netlist of cell to out and returns its text."""
     windings = load_windings(windings_path)
     rails = load_rails(rails_path) if rails_path is not None else None
-    ports = schematic_ports(schematic, cell)
+    ports, body = schematic(schematic_path, cell)
+    check_windings(windings_path, windings, body, cell)
     if work is None:
         with tempfile.TemporaryDirectory(prefix="roblen-extract-") as folder:
             return _extract(gds, cell, windings, ports, out, Path(folder), rails)

@@ -138,6 +138,8 @@ def filament_mutual(first, second, distance):
     """
     a1, a2 = first
     b1, b2 = second
+    if not all(math.isfinite(value) for value in (a1, a2, b1, b2, distance)):
+        raise PathError(f"filament ends {first} and {second} and distance {distance} must be finite numbers")
     if a2 <= a1 or b2 <= b1:
         raise PathError("filament ends must be given in increasing order")
     if distance < 0:

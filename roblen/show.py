@@ -1,6 +1,7 @@
-"""roblen show: a PNG of a built cell, drawn with the kit's layer properties."""
+"""roblen show: a PNG or JPEG of a built cell, drawn with the kit's layer properties."""
 
 import argparse
+import io
 import os
 import struct
 import sys
@@ -12,6 +13,8 @@ from . import layout as drawing
 
 SIZE_LIMITS = (64, 8000)  # pixels, each side
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+FORMATS = {".png": "png", ".jpg": "jpeg", ".jpeg": "jpeg"}  # by suffix, in any case
+JPEG_QUALITY = 95
 
 
 class ShowError(RuntimeError):
@@ -61,6 +64,13 @@ def check_output(path):
     return path
 
 
+def picture_format(path):
+    suffix = Path(path).suffix.lower()
+    if suffix not in FORMATS:
+        raise ShowError(f"output {path} must end in .png, .jpg or .jpeg")
+    return FORMATS[suffix]
+
+
 def load_cell(gds, cell):
     try:
         _, found = drawing.read_cell(gds, cell)
@@ -103,23 +113,40 @@ def add_text(png, keyword, text):
     return png[:end] + chunk + png[end:]
 
 
+def to_jpeg(png, path, comment):
+    """Writes the PNG's pixels to path as a JPEG with a comment segment."""
+    import numpy as np
+    from matplotlib import image
+
+    # KLayout writes PNG whatever the suffix, so the pixels go through matplotlib's Pillow writer. Colour is
+    # kept at full resolution (subsampling 0), because halved colour smears the thin lines of the layers.
+    pixels = image.imread(io.BytesIO(png), format="png")
+    rgb = np.rint(pixels[:, :, :3] * 255).astype(np.uint8)
+    image.imsave(path, rgb, format="jpeg",
+                 pil_kwargs={"quality": JPEG_QUALITY, "subsampling": 0, "comment": comment.encode()})
+
+
 def show(build, cell, out, width, height):
     for value in (width, height):
         pixels(value)
+    out = check_output(out)
+    kind = picture_format(out)
 
     gds = find_gds(build, cell)
     lyp = layer_properties()
-    out = check_output(out)
     cell_index = load_cell(gds, cell)
 
-    # Drawn under a hidden name beside the target and renamed at the end, so a failure leaves no partial PNG.
+    # Drawn under a hidden name beside the target and renamed at the end, so a failure leaves no partial picture.
     scratch = out.with_name(f".{out.name}.{os.getpid()}.part")
     try:
         render(gds, cell_index, lyp, scratch, width, height)
         png = add_text(scratch.read_bytes(), "Software", f"roblen show {cell}")
-        scratch.write_bytes(png)
+        if kind == "jpeg":
+            to_jpeg(png, scratch, f"roblen show {cell}")
+        else:
+            scratch.write_bytes(png)
         os.replace(scratch, out)
-    except RuntimeError as error:
+    except (RuntimeError, ValueError) as error:
         raise ShowError(f"cannot write {out}: {str(error).splitlines()[0]}") from None
     except OSError as error:
         raise ShowError(f"cannot write {out}: {error.strerror or error}") from None
@@ -145,9 +172,9 @@ def _pixels(text):
 
 
 def main(argv=None):
-    parser = _Parser(prog="roblen show", description="Writes a PNG of a cell that roblen build has built.")
+    parser = _Parser(prog="roblen show", description="Writes a PNG or JPEG of a cell that roblen build has built.")
     parser.add_argument("cell", help="cell to draw")
-    parser.add_argument("-o", "--out", required=True, help="PNG to write")
+    parser.add_argument("-o", "--out", required=True, help="picture to write, .png, .jpg or .jpeg")
     parser.add_argument("--width", type=_pixels, default=1200, help="picture width in pixels (default 1200)")
     parser.add_argument("--height", type=_pixels, default=900, help="picture height in pixels (default 900)")
     parser.add_argument("--build", default="build", help="folder that roblen build wrote (default build)")

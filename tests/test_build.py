@@ -5,7 +5,10 @@ import json
 import os
 import re
 import shutil
+import signal
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -281,3 +284,78 @@ def test_failed_build_leaves_earlier_views(built, tmp_path, monkeypatch, capsys)
 
     assert files(out) == before
     assert sorted(path.name for path in out.iterdir()) == ["gds", "lef", "spice"]
+
+
+# INTERRUPT
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def children(pid):
+    """Command names of the processes whose parent is pid."""
+    names = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name, _, rest = text.partition("(")[2].rpartition(")")
+        if int(rest.split()[1]) == pid:
+            names.append(name)
+    return names
+
+
+def interrupted(arguments):
+    """Starts roblen in a process group of its own, sends that group SIGINT, as a terminal's Ctrl-C does, once
+    roblen has started a klayout PCell run, and returns the exit code and stderr."""
+    process = subprocess.Popen([sys.executable, "-m", "roblen.cli", *arguments], cwd=ROOT, text=True,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, start_new_session=True)
+    try:
+        for _ in range(3000):
+            if process.poll() is not None or any(name.startswith("klayout") for name in children(process.pid)):
+                break
+            time.sleep(0.02)
+        assert process.poll() is None, "roblen ended before the interrupt"
+        assert any(name.startswith("klayout") for name in children(process.pid)), "no klayout run started"
+        os.killpg(process.pid, signal.SIGINT)
+        _, error = process.communicate(timeout=120)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+    return process.returncode, error
+
+
+@pytest.mark.parametrize("arguments", [["build", "--only", "diffpair", "--out"],
+                                       ["build", "line", "--from", str(ROOT / "designs" / "dlc6" / "sizing.json"),
+                                        "-o"]])
+def test_interrupt_gives_one_line_and_keeps_earlier_views(built, tmp_path, arguments):
+    out = tmp_path / "out"
+    shutil.copytree(built, out)
+    before = files(out)
+
+    code, error = interrupted([*arguments, str(out)])
+    assert code == 130
+    assert error.splitlines() == ["roblen build: interrupted"], error
+    assert files(out) == before
+    assert sorted(path.name for path in out.iterdir()) == ["gds", "lef", "spice"]
+
+
+def test_interrupt_during_the_swap_lands_after_it(built, tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    shutil.copytree(built, out)
+    change_guardring(monkeypatch)
+
+    # Ctrl-C right after the earlier gds folder is moved aside, the first rename of the swap
+    original = os.replace
+
+    def replace(source, destination, **keywords):
+        original(source, destination, **keywords)
+        if Path(source) == out / "gds":
+            os.kill(os.getpid(), signal.SIGINT)
+
+    monkeypatch.setattr(os, "replace", replace)
+    with pytest.raises(KeyboardInterrupt):
+        build.main(["--out", str(out), "--only", "guardring"])
+    assert (out / "spice" / "guardring.spice").read_text().endswith("* changed\n")
+    assert sorted(path.name for path in out.iterdir()) == ["gds", "lef", "spice"]
+    assert sorted(path.name for path in (out / "gds").iterdir()) == ["diffpair.gds", "guardring.gds"]

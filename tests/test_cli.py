@@ -15,7 +15,7 @@ def test_help_lists_commands(flag, capsys):
     text = capsys.readouterr().out
     assert "usage: roblen" in text
     assert "build" in text and "extract" in text
-    assert "{build,check,extract,show,size,study}" in text and "show:" in text and "size:" in text and "study:" in text
+    assert "{bench,build,check,crossings,datasheet,extract,mc,show,size,study}" in text and "show:" in text and "size:" in text and "study:" in text
 
 
 @pytest.mark.parametrize("command", ["frobnicate", "--verbose", "Build"])
@@ -34,3 +34,14 @@ def test_build_passes_its_arguments(tmp_path, capsys):
 def test_show_passes_its_arguments(tmp_path, capsys):
     assert cli.main(["show", "guardring", "-o", str(tmp_path / "out.png"), "--width", "63"]) == 2
     assert capsys.readouterr().err == "roblen show: argument --width: 63 pixels is outside 64 to 8000\n"
+
+
+@pytest.mark.parametrize("command", ["build", "extract", "size"])
+def test_interrupt_gives_one_line_and_130(command, capsys, monkeypatch):
+    def stopped(arguments):
+        raise KeyboardInterrupt
+
+    monkeypatch.setitem(cli.COMMANDS, command, (stopped, cli.COMMANDS[command][1]))
+    assert cli.main([command, "--anything"]) == 130
+    output = capsys.readouterr()
+    assert output.err == f"roblen {command}: interrupted\n" and output.out == ""

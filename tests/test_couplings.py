@@ -265,6 +265,13 @@ def test_garbled_netlist_refused(netlist, message):
         k_lines(netlist, "lcpair", "xdut", table("pair.json"))
 
 
+@pytest.mark.parametrize("line", [".subckt", ".SUBCKT params: w=1u", ".subckt w=1u", ".subckt ; lcpair"])
+def test_subckt_without_a_name_refused(line):
+    netlist = case("pair.spice").replace(".subckt lcpair A B C D VSS", line)
+    with pytest.raises(CouplingError, match="^netlist: .subckt without a name$"):
+        k_lines(netlist, "lcpair", "xdut", table("pair.json"))
+
+
 def test_dut_name_must_be_a_subcircuit_instance():
     with pytest.raises(CouplingError, match="must start with x"):
         k_lines(case("pair.spice"), "lcpair", "dut", table("pair.json"))

@@ -382,6 +382,59 @@ def test_unreadable_windings_fail(layouts, tmp_path, capsys, text, words):
     assert_fails(capsys, run(tmp_path, layouts["pair"], windings=path), "windings.json", *words)
 
 
+# WINDINGS OF ANOTHER CELL
+def test_empty_windings_file_fails(layouts, tmp_path, capsys):
+    path = CASES / "empty.windings.json"
+    assert_fails(capsys, run(tmp_path, layouts["pair"], windings=path), f"windings file {path} lists no winding")
+    assert not (tmp_path / "work").exists()
+
+
+def test_windings_file_of_another_cell_fails(layouts, tmp_path, capsys):
+    # ind_hairpin's own file: its XL1 is a name the schematic has, on nets it does not have
+    path = CASES / "ind_hairpin.windings.json"
+    assert_fails(capsys, run(tmp_path, layouts["pair"], windings=path),
+                 f"windings file {path} is for another cell, not {CELL}",
+                 "its XL1 joins LA LB VSS where the schematic's joins A1 B1 VSS")
+    assert not (tmp_path / "work").exists()
+
+
+def _renamed(records):
+    records[1]["instance"] = "XL3"
+    records[1]["line"] = records[1]["line"].replace("XL2 ", "XL3 ", 1)
+
+
+def _resized(records):
+    # the same names and nets at another size, as lcsection_c's file is to lcsection
+    for record in records:
+        record["line"] = record["line"].replace("s=60u", "s=40u")
+
+
+def _one_short(records):
+    del records[1]
+
+
+def _value_written_otherwise(records):
+    for record in records:
+        record["line"] = record["line"].replace("lval=500p", "lval=0.5n").replace("w=8u", "W=8u")
+
+
+@pytest.mark.parametrize("change, words", [
+    (_renamed, ["the schematic's .subckt hairpin_pair has no winding XL3"]),
+    (_resized, ["its XL1 has s=40u where the schematic's has s=60u"]),
+    (_one_short, ["it lacks the winding XL2 of the schematic's .subckt hairpin_pair"]),
+])
+def test_windings_that_the_schematic_lacks_fail(layouts, tmp_path, capsys, change, words):
+    path = windings_with(tmp_path, change)
+    assert_fails(capsys, run(tmp_path, layouts["pair"], windings=path),
+                 f"windings file {path} is for another cell, not {CELL}", *words)
+
+
+def test_windings_check_reads_values_not_spelling(tmp_path):
+    path = windings_with(tmp_path, _value_written_otherwise)
+    _, body = extract.schematic(SCHEMATIC, CELL)
+    extract.check_windings(path, extract.load_windings(path), body, CELL)
+
+
 def test_missing_schematic_fails(layouts, tmp_path, capsys):
     assert_fails(capsys, run(tmp_path, layouts["pair"], schematic=tmp_path / "absent.spice"),
                  "absent.spice", "does not exist")

@@ -1,6 +1,7 @@
 import math
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from roblen import inductance, layoutsum
@@ -44,7 +45,7 @@ def hairpin(**fields):
 # STRAIGHT BARS
 def test_straight_bar_against_hoer_and_love(tmp_path):
     selfs, pairs = layoutsum.inductances(draw(tmp_path / "bar.gds", [bar()]), "bars")
-    assert selfs["L1"] == pytest.approx(inductance.bar_exact(100 * UM, 8 * UM), rel=0.01)
+    assert selfs["L1"] == pytest.approx(inductance.bar_exact(100 * UM, 8 * UM), rel=0.01, abs=0)
     assert pairs == {}
 
 
@@ -52,7 +53,7 @@ def test_two_bars_mutual_against_whole_bars(tmp_path):
     selfs, pairs = layoutsum.inductances(draw(tmp_path / "pair.gds", [bar(), bar(x=20.0)]), "bars")
     whole = inductance.bars_mutual((0, 0, 0, 8 * UM, 3 * UM, 100 * UM), (20 * UM, 0, 0, 28 * UM, 3 * UM, 100 * UM))
     mutual, k = pairs[("L1", "L2")]
-    assert mutual == pytest.approx(whole, rel=0.01)
+    assert mutual == pytest.approx(whole, rel=0.01, abs=0)
     assert k == pytest.approx(whole / inductance.bar_exact(100 * UM, 8 * UM), rel=0.01)
 
 
@@ -61,6 +62,52 @@ def test_reversed_bar_gives_negative_mutual(tmp_path):
     turned["texts"] = [("LB", 24.0, 0.5), ("LA", 24.0, 99.5)]
     _, pairs = layoutsum.inductances(draw(tmp_path / "turned.gds", [bar(), turned]), "bars")
     assert pairs[("L1", "L2")][0] < 0
+
+
+# KERNEL
+def direct_sums(gds, cell, pitch=None):
+    """L of every winding and M of every pair as the plain double sum over their elements, without the kernel."""
+    found = layoutsum.windings(gds, cell, pitch)
+    pitch_m = found[0].grid.pitch_m
+    currents = [layoutsum.solve(winding) for winding in found]
+    elements = [[np.vstack([layoutsum._full_elements(each, axis), each.halves[axis]]) for axis in (0, 1)]
+                for each in currents]
+
+    def energy(a, b):
+        total = sum(layoutsum._element_sum(elements[a][axis], elements[b][axis], pitch_m) for axis in (0, 1))
+        return total / (currents[a].total * currents[b].total)
+
+    selfs = {winding.name: energy(index, index) for index, winding in enumerate(found)}
+    pairs = {(found[a].name, found[b].name): energy(a, b)
+             for a in range(len(found)) for b in range(a + 1, len(found))}
+    return selfs, pairs
+
+
+@pytest.mark.parametrize("along, across", [(6, 4), (40, 3)])
+def test_kernel_is_centred_on_the_element_itself(along, across):
+    # (40, 3) reaches past the near radius of 36 pitches, where the filament formula takes over and rounds
+    # at a few parts in 1e12
+    kernel = layoutsum._kernel(along, across, 1 * UM)
+    assert kernel.shape == (2 * along + 1, 2 * across + 1)
+    assert np.unravel_index(np.argmax(kernel), kernel.shape) == (along, across)
+    np.testing.assert_allclose(kernel, kernel[::-1, :], rtol=1e-9, atol=0)
+    np.testing.assert_allclose(kernel, kernel[:, ::-1], rtol=1e-9, atol=0)
+
+
+def test_kernel_sum_equals_the_direct_sum_on_bars(tmp_path):
+    gds = draw(tmp_path / "pair.gds", [bar(), bar(x=20.0)])
+    selfs, pairs = layoutsum.inductances(gds, "bars", pitch=2 * UM)
+    direct_selfs, direct_pairs = direct_sums(gds, "bars", pitch=2 * UM)
+    assert selfs == pytest.approx(direct_selfs, rel=1e-9, abs=0)
+    assert {key: mutual for key, (mutual, _) in pairs.items()} == pytest.approx(direct_pairs, rel=1e-9, abs=0)
+
+
+def test_kernel_sum_equals_the_direct_sum_on_a_hairpin(tmp_path):
+    # both arms carry current along y and the closing bar along x, so both kernels are held
+    hairpin(length="60u", span="20u", width="4u").gds(tmp_path / "hp.gds")
+    selfs, _ = layoutsum.inductances(tmp_path / "hp.gds", "hp", pitch=1 * UM)
+    direct, _ = direct_sums(tmp_path / "hp.gds", "hp", pitch=1 * UM)
+    assert selfs == pytest.approx(direct, rel=1e-9, abs=0)
 
 
 # HAIRPINS
@@ -106,7 +153,7 @@ def test_filaments_beyond_the_near_radius_match_the_bars(pitch_um):
         exact = inductance.bars_mutual((-half, 0, 0, half, 3 * UM, pitch),
                                        (across * pitch - half, 0, along * pitch, across * pitch + half, 3 * UM,
                                         (along + 1) * pitch))
-        assert far == pytest.approx(exact, rel=0.0012)
+        assert far == pytest.approx(exact, rel=0.0012, abs=0)
 
 
 def test_default_pitch_puts_every_edge_on_the_grid(tmp_path):
@@ -160,7 +207,7 @@ def test_halving_the_pitch_moves_l_by_little(tmp_path):
     hairpin().gds(tmp_path / "hp.gds")
     coarse, _ = layoutsum.inductances(tmp_path / "hp.gds", "hp", pitch=1 * UM)
     fine, _ = layoutsum.inductances(tmp_path / "hp.gds", "hp", pitch=0.5 * UM)
-    assert fine["L1"] == pytest.approx(coarse["L1"], rel=0.001)
+    assert fine["L1"] == pytest.approx(coarse["L1"], rel=0.001, abs=0)
 
 
 @pytest.mark.parametrize("pitch", [0, -1e-6, float("nan"), "1u", True, 1e-12])

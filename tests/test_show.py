@@ -107,6 +107,74 @@ def test_picture_replaces_an_earlier_one(built, tmp_path):
     assert size(picture.read_bytes()) == (200, 100)
 
 
+# FORMAT BY SUFFIX
+@pytest.mark.parametrize("name", ["guardring.jpg", "guardring.jpeg", "guardring.JPG"])
+def test_jpeg_suffix_gives_a_jpeg(built, tmp_path, capfd, name):
+    from matplotlib import image
+
+    picture = tmp_path / name
+    assert cli.main(["show", "guardring", "-o", str(picture), "--build", str(built),
+                     "--width", "400", "--height", "300"]) == 0
+    assert capfd.readouterr().err == ""
+    assert [path.name for path in tmp_path.iterdir()] == [name]
+
+    data = picture.read_bytes()
+    assert data[:3] == b"\xff\xd8\xff" and data[6:11] == b"JFIF\0"
+    assert b"\xff\xfe\x00\x17roblen show guardring" in data
+    assert image.imread(picture, format="jpeg").shape == (300, 400, 3)
+
+
+@pytest.mark.parametrize("name", ["guardring.png", "guardring.PNG"])
+def test_png_suffix_gives_a_png(built, tmp_path, name):
+    picture = tmp_path / name
+    assert cli.main(["show", "guardring", "-o", str(picture), "--build", str(built),
+                     "--width", "400", "--height", "300"]) == 0
+    assert picture.read_bytes()[:8] == show.PNG_SIGNATURE
+
+
+def test_jpeg_and_png_show_the_same_picture(built, tmp_path):
+    from matplotlib import image
+
+    for name in ("same.png", "same.jpg"):
+        assert cli.main(["show", "guardring", "-o", str(tmp_path / name), "--build", str(built),
+                         "--width", "400", "--height", "300"]) == 0
+    png = image.imread(tmp_path / "same.png")[:, :, :3] * 255
+    jpeg = image.imread(tmp_path / "same.jpg").astype(float)
+
+    # 0.3 levels of 255 apart on average, against 13 for the PNG and itself upside down
+    assert abs(png - jpeg).mean() < 1
+    assert abs(png - png[::-1]).mean() > 10
+
+
+@pytest.mark.parametrize("name", ["guardring.gif", "guardring", "guardring.png.part", "guardring.jpg2"])
+def test_other_suffix_is_refused(built, tmp_path, capfd, name):
+    earlier = tmp_path / name
+    earlier.write_bytes(b"earlier")
+    line = refused(capfd, ["guardring", "-o", str(earlier), "--build", str(built)], tmp_path)
+    assert line == f"roblen show: output {earlier} must end in .png, .jpg or .jpeg"
+    assert earlier.read_bytes() == b"earlier"
+
+
+def test_other_suffix_is_refused_before_the_build_is_read(tmp_path, capfd):
+    line = refused(capfd, ["guardring", "-o", str(tmp_path / "out.gif"), "--build", str(tmp_path / "nobuild")],
+                   tmp_path)
+    assert "must end in .png, .jpg or .jpeg" in line
+
+
+def test_failed_jpeg_leaves_no_partial_picture(built, tmp_path, capfd, monkeypatch):
+    picture = tmp_path / "guardring.jpg"
+    picture.write_bytes(b"earlier")
+
+    def broken(png, path, comment):
+        path.write_bytes(b"\xff\xd8\xff partial")
+        raise ValueError("encoder failed")
+
+    monkeypatch.setattr(show, "to_jpeg", broken)
+    line = refused(capfd, ["guardring", "-o", str(picture), "--build", str(built)], tmp_path)
+    assert line == f"roblen show: cannot write {picture}: encoder failed"
+    assert picture.read_bytes() == b"earlier"
+
+
 # SIZE LIMITS
 @pytest.mark.parametrize("width, height", [(64, 8000), (8000, 64)])
 def test_size_on_the_limits_is_drawn(built, tmp_path, width, height):
