@@ -14,6 +14,11 @@ POINTS = 3  # 9, 10 and 11 GHz
 START_HZ = 9e9
 STOP_HZ = 11e9
 AT_HZ = 10e9
+# the datasheet's sweep, in 0.5 GHz steps so that 10 GHz is a point of it
+SPECTRUM_POINTS = 120
+SPECTRUM_START_HZ = 0.5e9
+SPECTRUM_STOP_HZ = 60e9
+CURVE = "noise_figure.txt"
 
 # SOURCE
 SOURCE_TEMP_C = 16.85  # 290 K
@@ -82,6 +87,26 @@ def densities(path, frequency=AT_HZ):
     return tuple(found[0][1:])
 
 
+def spectrum(path):
+    """Noise figure in dB at every frequency of the wrdata file, as (frequency, nf_db) rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0].split()) != VECTORS:
+        raise BenchError(f"{path.name} does not begin with the vectors {' '.join(VECTORS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(VECTORS):
+            raise BenchError(f"{path.name} line {number} has {len(fields)} columns, not {len(VECTORS)}")
+        values = [finite(field, f"{path.name} line {number}") for field in fields]
+        rows.append((values[0], noise_figure_db(*values[1:])))
+    if not rows:
+        raise BenchError(f"{path.name} holds no frequency")
+    return rows
+
+
 def check_temperatures(output, log_path, temp):
     """Fails unless ngspice ran at the corner's temperature with both source resistors at 290 K."""
     circuit = figure(output, "circuit_temp_c", log_path)
@@ -97,13 +122,18 @@ def check_temperatures(output, log_path, temp):
 
 def main(argv=None):
     parser = common.arguments("differential noise figure at 10 GHz, 100 ohm source at 290 K")
+    parser.add_argument("--spectrum", action="store_true",
+                        help=f"sweep from {SPECTRUM_START_HZ / 1e9:g} to {SPECTRUM_STOP_HZ / 1e9:g} GHz and write the "
+                             f"noise figure at every point to {CURVE}")
     args = parser.parse_args(argv)
 
     try:
         run, table, lines = common.prepare(args)
         dtemp = SOURCE_TEMP_C - run.temp
+        points, start, stop = (SPECTRUM_POINTS, SPECTRUM_START_HZ, SPECTRUM_STOP_HZ) if args.spectrum else \
+            (POINTS, START_HZ, STOP_HZ)
         deck = common.template("noise.sp.j2").render(
-            points=POINTS, start_hz=f"{START_HZ:g}", stop_hz=f"{STOP_HZ:g}", dtemp=f"{dtemp:.10g}",
+            points=points, start_hz=f"{start:g}", stop_hz=f"{stop:g}", dtemp=f"{dtemp:.10g}",
             spectra=SPECTRA, **common.deck_values(run, lines))
         deck_path = common.write_deck(run, "noise.sp", deck, table)
 
@@ -113,6 +143,10 @@ def main(argv=None):
         output = simulate(deck_path, run.run_dir)
         check_temperatures(output, deck_path.with_suffix(".log"), run.temp)
         nf_db = noise_figure_db(*densities(spectra))
+        if args.spectrum:
+            rows = spectrum(spectra)
+            (run.run_dir / CURVE).write_text("frequency_hz nf_db\n" + "".join(
+                f"{frequency:.6g} {value:.6g}\n" for frequency, value in rows))
         common.print_figures({"nf_db": nf_db})
     except (BenchError, CouplingError) as error:
         print(f"noise bench: {error}", file=sys.stderr)

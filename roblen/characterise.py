@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners
+from . import corners, provenance
 from .corners import CornerError
 
 ROOT = corners.ROOT
@@ -234,9 +234,13 @@ def table(judged, figures_by_bench):
     return "\n".join(lines)
 
 
-def write_results(folder, corner, figures_by_bench, judged):
+def write_results(folder, corner, figures_by_bench, judged, command=""):
     folder.mkdir(parents=True, exist_ok=True)
-    record = {"corner": corner.name, "process": corner.process, "res": corner.res, "cap": corner.cap,
+    try:
+        tree = provenance.commit()
+    except provenance.ProvenanceError as error:
+        raise CharacteriseError(str(error)) from None
+    record = {"generated_by": "roblen/characterise.py", "command": command, "commit": tree, "corner": corner.name, "process": corner.process, "res": corner.res, "cap": corner.cap,
               "vdd": corner.vdd, "temp": corner.temp, "params": dict(corner.params),
               "figures": figures_by_bench,
               "rows": [{"name": item.row.name, "value": item.value, "margin": item.margin, "status": item.status}
@@ -247,7 +251,7 @@ def write_results(folder, corner, figures_by_bench, judged):
 
 # COMMANDS
 
-def characterise(corner, bench_names, jobs, out, config=CONFIG, limits=corners.LIMITS):
+def characterise(corner, bench_names, jobs, out, config=CONFIG, limits=corners.LIMITS, command=""):
     """Runs the benches at a corner, writes figures.json and table.md, and returns the judged rows."""
     benches, netlist = configuration(config)
     missing = [name for name in bench_names if name not in benches]
@@ -258,7 +262,7 @@ def characterise(corner, bench_names, jobs, out, config=CONFIG, limits=corners.L
     figures = run_many(work, jobs)
     figures = {name: figures[name] for name in bench_names}
     judged = judge(figures, rows(limits))
-    write_results(folder, corner, figures, judged)
+    write_results(folder, corner, figures, judged, command)
     return figures, judged
 
 
@@ -302,7 +306,8 @@ def bench_main(argv=None):
     try:
         jobs = _jobs(args.jobs)
         corner = corners.resolve(args.corner, args.res, args.cap, args.vdd, args.temp)
-        figures, judged = characterise(corner, specification_benches(), jobs, args.out)
+        figures, judged = characterise(corner, specification_benches(), jobs, args.out,
+                                       command=" ".join(["roblen bench", *(argv if argv is not None else sys.argv[1:])]))
     except (CornerError, CharacteriseError) as error:
         print(f"roblen bench: {error}", file=sys.stderr)
         return 2
@@ -333,7 +338,8 @@ def crossings_main(argv=None):
         for corner in chosen:
             figures = {bench: results[(corner.name, bench)] for bench in CROSSING_BENCHES}
             judged = judge(figures, row_list)
-            write_results(Path(args.out) / corner.name, corner, figures, judged)
+            write_results(Path(args.out) / corner.name, corner, figures, judged,
+                          " ".join(["roblen crossings", *(argv if argv is not None else sys.argv[1:])]))
             summary.append((corner, figures, judged))
     except (CornerError, CharacteriseError) as error:
         print(f"roblen crossings: {error}", file=sys.stderr)

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy
 
+from . import provenance
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/dlc6.toml"
 LIMITS = ROOT / "signoff" / "dlc6.limits.toml"
@@ -311,13 +313,9 @@ def run_signoff(command, log, stretch=()):
 def commit():
     """The tree's commit, with '+ changes' when the tree differs from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise MonteCarloError(f"git cannot name the commit: {error}") from None
-    if head.returncode or status.returncode:
-        raise MonteCarloError(f"git cannot name the commit of {ROOT}: {(head.stderr or status.stderr).strip()}")
-    return head.stdout.strip() + " + changes" * bool(status.stdout.strip())
+        return provenance.commit(ROOT)
+    except provenance.ProvenanceError as error:
+        raise MonteCarloError(str(error)) from None
 
 
 # OUTPUT

@@ -261,3 +261,41 @@ def test_pad_without_a_feed_refused(tmp_path):
     assert result.returncode != 0
     assert "pad has no VDD pin" in result.stderr
     assert not figures
+
+
+# SPECTRUM
+
+def test_spectrum_gives_the_noise_figure_at_every_frequency(tmp_path):
+    text = SPECTRA.replace(TEN_GHZ, " 1.0000000000e+10  1.4316087788e-09  2.2371524054e-10  2.2371524054e-10")
+    rows = noise.spectrum(spectra(tmp_path, text))
+    assert [frequency for frequency, _ in rows] == [9e9, 10e9, 11e9]
+    assert rows[0][1] == pytest.approx(pad_figure_db(125), abs=1e-6)
+    assert rows[1][1] == pytest.approx(pad_figure_db(125) + 20 * math.log10(2), abs=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SPECTRA.replace(TEN_GHZ, " 1.0000000000e+10  7.1580438940e-10  2.2371524054e-10"), "line 3 has 3 columns"),
+    (SPECTRA.replace("onoise_rsrc_n", "onoise_rload_n"), "does not begin with the vectors"),
+    (SPECTRA.replace(TEN_GHZ, " 1.0000000000e+10  nan  2.2371524054e-10  2.2371524054e-10"), "line 3"),
+    (SPECTRA.splitlines()[0] + "\n", "holds no frequency"),
+    ("", "does not begin with the vectors"),
+])
+def test_garbled_spectrum_fails(tmp_path, text, message):
+    with pytest.raises(noise.BenchError, match=message):
+        noise.spectrum(spectra(tmp_path, text))
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(noise.BenchError, match="wrote no"):
+        noise.spectrum(tmp_path / noise.SPECTRA)
+
+
+def test_pad_spectrum_holds_the_ten_gigahertz_figure(tmp_path):
+    """The datasheet's sweep on the matched pad: its loss at every point, and the bench's figure at 10 GHz."""
+    result, figures = run_bench(tmp_path, "noise", "pad", PAD, PAD_TABLE, "--vg", "0.6", "--spectrum")
+    assert result.returncode == 0, result.stderr
+    rows = [line.split() for line in (tmp_path / "run" / noise.CURVE).read_text().splitlines()[1:]]
+    assert len(rows) == noise.SPECTRUM_POINTS
+    values = {float(frequency): float(value) for frequency, value in rows}
+    assert values[10e9] == pytest.approx(figures["nf_db"], abs=1e-5)
+    assert max(values.values()) - min(values.values()) < 1e-3
