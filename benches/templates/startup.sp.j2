@@ -37,6 +37,9 @@ vvdd vdd 0 {{ supply(vdd) }}
 * The gates are read back as v("NET"), because ngspice would take an extracted name such as net/1
 * or n-1 for an expression.
 .options noinit
+* With ngspice's default abstol of 1 pA, the 20 ns run at mos_ss shrinks its steps from 12 ns on, with the
+* line long settled, and passes the bench's time-out. 100 pA is 5 uV across a 50 Ohm port, against a 1 mV limit.
+.options abstol=1e-10
 {% for node in probes -%}
 .save v({{ node }})
 {% endfor %}
