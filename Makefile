@@ -9,7 +9,8 @@ export VIRTUAL_ENV := $(abspath $(VENV))
 EXTRACTED = ind_octagon ind_hairpin ind_pair ind_pair_a ind_pair_a_reversed ind_pair_c ind_serpentine lcsection lcsection_c \
             dlc6 dlc6_two
 
-.PHONY: all setup build extract views line test signoff coupling section eye study sizing clean layout-check
+.PHONY: all setup build extract views line test signoff coupling section eye study sizing clean \
+        layout-check bench mc crossings datasheet xschem
 
 all: build extract
 
@@ -79,6 +80,34 @@ section:
 # the 2^15-1 eye with VDDC on and off
 eye:
 	signoff sim signoff/dlc6.toml eye_long -D line=$(LINE) -D vg=$(VG) -j $(CORES) --out build/benches/eye_long
+
+# CHARACTERISATION
+# every bench on the extracted block at one corner: a locked corner, or a section of the kit's cornerMOSlv at
+# typical resistors and capacitors, 1.2 V and 27 C unless RES, CAP, VDD or TEMP say otherwise
+CORNER ?= tt
+bench:
+	$(ROBLEN) bench --corner "$(CORNER)" $(if $(RES),--res "$(RES)") $(if $(CAP),--cap "$(CAP)") \
+	  $(if $(VDD),--vdd "$(VDD)") $(if $(TEMP),--temp "$(TEMP)") --jobs $(CORES) --out build/bench
+
+# N fixed-seed mismatch samples of sp and op at tt
+N ?= 200
+SEED ?= 1
+mc:
+	$(ROBLEN) mc --samples "$(N)" --seed "$(SEED)" --jobs $(CORES) --out build/mc
+
+# the sp bench at the crossings of the locked corners
+crossings:
+	$(ROBLEN) crossings --jobs $(CORES) --out build/crossings
+
+datasheet:
+	$(ROBLEN) datasheet --jobs $(CORES) --out doc/datasheet
+
+# XSCHEM
+# the sp testbench drawn in xschem at tt: K lines, xschem's netlist and one ngspice run in build/xschem.
+# xschem needs HOME/.xschem, and CI starts with an empty HOME.
+xschem:
+	mkdir -p "$$HOME/.xschem"
+	$(PYTHON) xschem/run_sp.py --out build/xschem
 
 # ARRANGEMENT STUDY AND SIZING
 # every candidate at every corner, drains on, couplings zeroed, VDDC at 0 V and W halved
