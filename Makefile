@@ -9,7 +9,7 @@ export VIRTUAL_ENV := $(abspath $(VENV))
 EXTRACTED = ind_octagon ind_hairpin ind_pair ind_pair_a ind_pair_a_reversed ind_pair_c ind_serpentine lcsection lcsection_c \
             dlc6 dlc6_two
 
-.PHONY: all setup build extract views line test signoff coupling section eye study sizing clean \
+.PHONY: all setup build extract views line test signoff coupling section eye eye-check study sizing clean \
         layout-check bench mc crossings datasheet xschem
 
 all: build extract
@@ -77,9 +77,17 @@ section:
 	  signoff sim signoff/dlc6.toml $$bench -D line=$(LINE) -D vg=$(VG) -j $(CORES) --out build/benches/$$bench || exit 1; \
 	done
 
-# the 2^15-1 eye with VDDC on and off
+# the 2^15-1 eye on the block with VDDC on and off, one corner after another, each cut into runs on CORES cores
+EYE_CORNERS ?= tt,slow_hot,fast_cold,fast_hot
 eye:
-	signoff sim signoff/dlc6.toml eye_long -D line=$(LINE) -D vg=$(VG) -j $(CORES) --out build/benches/eye_long
+	signoff sim signoff/dlc6.toml eye_long --corner $(EYE_CORNERS) -j 1 -D jobs=$(CORES) --out build/benches/eye_long
+
+# the segmented 2^15-1 eye on CORES cores against one whole run on one core, on one section at tt
+EYE_CHECK ?= build/benches/eye_check
+eye-check:
+	status=0; signoff sim signoff/dlc6.toml eye_long --corner tt -D line=lcsection -D vg=0.6 -D jobs=$(CORES) \
+	  -D long_eye="--vddc on --against-whole" --out $(EYE_CHECK) || status=1; \
+	cat $(EYE_CHECK)/spec/eye_long/tt/command.log; exit $$status
 
 # CHARACTERISATION
 # every bench on the extracted block at one corner: a locked corner, or a section of the kit's cornerMOSlv at

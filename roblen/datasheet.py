@@ -620,6 +620,13 @@ def document(run, found, names, results, mc, crossings, benches, long_eye, touch
             raise DatasheetError(f"{log} is missing") from None
         power.append(f"| {name} | {figures['power_vdd_mw']:.3f} | {figures['power_vddc_mw']:.3f} | "
                      f"{figures['power_mw']:.3f} |")
+    compensation = []
+    for name in names:
+        on_figures = characterise.parse_figures(
+            (run.folder / "spec" / "sp" / name / "command.log").read_text(), f"sp at {name}")
+        off_figures = results[(name, "sp_off")]
+        compensation.append(f"| {name} | {on_figures['bw_ghz']:.2f} | {off_figures['bw_ghz']:.2f} | "
+                            f"{on_figures['sdd21_20g_db']:.2f} | {off_figures['sdd21_20g_db']:.2f} |")
     eye = results[("tt", "eye")]
     if long_eye:
         long_lines = ["| corner | VDDC | rise (ps) | eye height (mV) | eye width (ps) |", "|---|---|---|---|---|"]
@@ -649,13 +656,17 @@ parasitics, with the coupling between windings added by the benches.
 
 ## Runs
 
-| what | command | tree |
+| what | command | commit |
 |---|---|---|
 | specification table, drains-on curves, power, Touchstone files | `signoff run signoff/dlc6.toml` (verdict {run.report['verdict']}) | {tree} |
 | VDDC at 0 V, noise figure against frequency, eye at tt | `{own_credit.split(' on commit ')[0]}` | {tree} |
 | mismatch | `{mc['command']}` ({mc['samples']} samples, seed {mc['seed']}) | {mc['commit']} |
 | crossings | {', '.join(f'`{command}`' for command in crossing_commands)} | {', '.join(sorted({record['commit'] for record in crossings}))} |
 | kit corners | {', '.join(f'`{command}`' for command in bench_commands)} | {', '.join(sorted({record['commit'] for record in benches}))} |
+
+The sign-off run and the datasheet's own runs are of the build in this tree, whose commit was read when the datasheet
+was written. The datasheet refuses a report.json whose hashes of build/pex/dlc6.spice and build/gds/dlc6.gds differ
+from those of the build. The mismatch, crossing and kit-corner runs name the commit that they ran on.
 
 ## Specification at every corner
 
@@ -703,6 +714,10 @@ The mode conversion of the nominal block lies at rounding level, because its two
 mismatch it is the mode_conversion_mc row above.
 
 ![Scd21](scd21.png)
+
+| corner | bandwidth, drains on (GHz) | bandwidth, VDDC 0 V (GHz) | Sdd21 at 20 GHz, drains on (dB) | Sdd21 at 20 GHz, VDDC 0 V (dB) |
+|---|---|---|---|---|
+{chr(10).join(compensation)}
 
 Touchstone files of the block with its drains on, every 0.5 GHz from 0.5 to 60 GHz, ports 1 INP, 2 OUTP, 3 INN and
 4 OUTN, each 50 Ohm: {', '.join(touchstones)}.

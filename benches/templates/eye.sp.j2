@@ -1,5 +1,5 @@
 {% import "parts.j2" as parts with context -%}
-* dlc6 eye testbench, {{ cell }}, PRBS{{ order }}, VDDC {{ state }}
+* dlc6 eye testbench, {{ cell }}, PRBS{{ order }}, VDDC {{ state }}{% if part %}, {{ part }}{% endif %}
 {{ parts.includes() }}
 
 {{ parts.coupling() }}

@@ -28,7 +28,7 @@ After `bash .ci/run` on a clean clone of commit 875c8fa, each bench ran through 
 | eye_height_mv (mV) | | 99.07 | 98.36 | 99.50 | 99.12 |
 | eye_width_ps (ps) | | 99.99 | 99.99 | 99.99 | 100.00 |
 
-The 2^15-1 eye ran by `signoff sim signoff/dlc6.toml eye_long -D line=lcsection -D vg=0.6 -j 4 --out build/benches/eye_long` on another clean clone of 875c8fa after `make setup build extract` (as `make eye` does), with VDDC on and at 0 V:
+That run was of one section in one whole ngspice run. `make eye` now runs the block, cut into runs of 1024 bits that go side by side (doc/reports/eye.md). The 2^15-1 eye ran by `signoff sim signoff/dlc6.toml eye_long -D line=lcsection -D vg=0.6 -j 4 --out build/benches/eye_long` on another clean clone of 875c8fa after `make setup build extract` (as `make eye` does), with VDDC on and at 0 V:
 
 | figure | tt | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|
