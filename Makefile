@@ -81,6 +81,8 @@ section:
 EYE_CORNERS ?= tt,slow_hot,fast_cold,fast_hot
 eye:
 	signoff sim signoff/dlc6.toml eye_long --corner $(EYE_CORNERS) -j 1 -D jobs=$(CORES) --out build/benches/eye_long
+	$(PYTHON) -m roblen.provenance --out build/benches/eye_long/run.json \
+	  --command "make eye EYE_CORNERS=$(EYE_CORNERS) CORES=$(CORES)"
 
 # the segmented 2^15-1 eye on CORES cores against one whole run on one core, on one section at tt
 EYE_CHECK ?= build/benches/eye_check

@@ -507,13 +507,14 @@ def _pins(gds):
 
 
 def _eye_long(folder, corner_names):
-    """The long eye's figures per corner from make eye, or None where it has not run."""
+    """The long eye's figures per corner from make eye, and the record of its run; none where it has not run."""
     found = {}
     for name in corner_names:
         log = Path(folder) / "spec" / "eye_long" / name / "command.log"
         if log.is_file():
             found[name] = characterise.parse_figures(log.read_text(), f"the long eye at {name}")
-    return found
+    record = read_json(Path(folder) / "run.json", "make eye") if found else None
+    return found, record
 
 
 def write(inputs, out, runs, jobs, command):
@@ -528,7 +529,7 @@ def write(inputs, out, runs, jobs, command):
     mc = read_json(Path(inputs.mc) / "summary.json", "make mc")
     crossings = corner_runs(inputs.crossings, "make crossings")
     benches = corner_runs(inputs.bench, "make bench CORNER=NAME")
-    long_eye = _eye_long(inputs.eye_long, names)
+    long_eye, long_eye_run = _eye_long(inputs.eye_long, names)
 
     configuration = characterise.configuration()
     results = own_runs(Path(runs), jobs, configuration)
@@ -591,8 +592,8 @@ def write(inputs, out, runs, jobs, command):
             raise DatasheetError(f"{source} is missing; run make mc")
         shutil.copyfile(source, out / f"mc_{stem}.png")
 
-    text = document(run, found, names, results, mc, crossings, benches, long_eye, touchstones, signoff_credit,
-                    own_credit, tree, inputs)
+    text = document(run, found, names, results, mc, crossings, benches, (long_eye, long_eye_run), touchstones,
+                    signoff_credit, own_credit, tree, inputs)
     (out / "dlc6.md").write_text(text)
     return out / "dlc6.md"
 
@@ -628,6 +629,7 @@ def document(run, found, names, results, mc, crossings, benches, long_eye, touch
         compensation.append(f"| {name} | {on_figures['bw_ghz']:.2f} | {off_figures['bw_ghz']:.2f} | "
                             f"{on_figures['sdd21_20g_db']:.2f} | {off_figures['sdd21_20g_db']:.2f} |")
     eye = results[("tt", "eye")]
+    long_eye, long_eye_run = long_eye
     if long_eye:
         long_lines = ["| corner | VDDC | rise (ps) | eye height (mV) | eye width (ps) |", "|---|---|---|---|---|"]
         for name, figures in long_eye.items():
@@ -635,9 +637,14 @@ def document(run, found, names, results, mc, crossings, benches, long_eye, touch
                 long_lines.append(f"| {name} | {state} | {figures[f'rise{suffix}_ps']:.2f} | "
                                   f"{figures[f'eye_height{suffix}_mv']:.2f} | {figures[f'eye_width{suffix}_ps']:.2f} |")
         missing = [name for name in names if name not in long_eye]
-        long_text = "\n".join(long_lines) + (f"\n\nThe long eye has not run at {', '.join(missing)}." if missing else "")
+        long_text = (f"The 2^15-1 PRBS eye, 32767 bits in runs of 1024 that went side by side (`{long_eye_run['command']}`"
+                     f" on commit {long_eye_run['commit']}):\n\n" + "\n".join(long_lines))
+        if missing:
+            long_text += f"\n\nThe long eye has not run at {', '.join(missing)}, so it has no figure there."
     else:
         long_text = "The 2^15-1 eye (`make eye`) has not run on this tree, so it has no figure here."
+    long_row = (f"| 2^15-1 eye | `{long_eye_run['command']}` | {long_eye_run['commit']} |\n" if long_eye_run else
+                "| 2^15-1 eye | not run | |\n")
     bench_commands = sorted({record["command"] for record in benches})
     crossing_commands = sorted({record["command"] for record in crossings})
     return f"""<!-- {GENERATED} -->
@@ -663,7 +670,7 @@ parasitics, with the coupling between windings added by the benches.
 | mismatch | `{mc['command']}` ({mc['samples']} samples, seed {mc['seed']}) | {mc['commit']} |
 | crossings | {', '.join(f'`{command}`' for command in crossing_commands)} | {', '.join(sorted({record['commit'] for record in crossings}))} |
 | kit corners | {', '.join(f'`{command}`' for command in bench_commands)} | {', '.join(sorted({record['commit'] for record in benches}))} |
-
+{long_row}
 The sign-off run and the datasheet's own runs are of the build in this tree, whose commit was read when the datasheet
 was written. The datasheet refuses a report.json whose hashes of build/pex/dlc6.spice and build/gds/dlc6.gds differ
 from those of the build. The mismatch, crossing and kit-corner runs name the commit that they ran on.

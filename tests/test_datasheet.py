@@ -284,3 +284,20 @@ def test_mismatch_table_refuses_a_figure_without_statistics():
     assert "| sp.bw_ghz | 1 | 2 | 3 | 2 | not defined | 0 |" in datasheet.mismatch_table(summary, ["sp.bw_ghz"])
     with pytest.raises(DatasheetError, match="no statistics of sp.ripple_db"):
         datasheet.mismatch_table(summary, ["sp.ripple_db"])
+
+
+# LONG EYE
+
+def test_long_eye_results_without_their_run_record_fail(tmp_path):
+    folder = tmp_path / "spec" / "eye_long" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("rise_ps = 13\n")
+    with pytest.raises(DatasheetError, match="run make eye"):
+        datasheet._eye_long(tmp_path, CORNERS)
+    (tmp_path / "run.json").write_text('{"command": "make eye", "commit": "abc"}')
+    figures, record = datasheet._eye_long(tmp_path, CORNERS)
+    assert figures == {"tt": {"rise_ps": 13.0}} and record["commit"] == "abc"
+
+
+def test_no_long_eye_gives_no_figure(tmp_path):
+    assert datasheet._eye_long(tmp_path, CORNERS) == ({}, None)
