@@ -136,7 +136,7 @@ The tests alone, in a fresh Python environment under build/venv:
 
     make setup build extract test
 
-Fifteen tests of tests/test_block.py read the extracted block in build/pex/dlc6.spice, so on a fresh clone they fail until `make build extract` has run. We have not timed `make build extract` on a fresh clone.
+Fifteen tests of tests/test_block.py read the extracted block in build/pex/dlc6.spice, so on a fresh clone they fail until `make build extract` has run. On a fresh clone of commit 357e231, pinned to two cores with taskset while other runs shared the machine, `make setup build extract` took 1 min 44 s.
 
 Both need the machine's KLayout, Magic, ngspice and signoff on PATH and the kit under $PDK_ROOT. Every Python package comes from PyPI as named in pyproject.toml, and none needed a substitute. Every make target, and every bench that signoff starts, runs roblen from build/venv. To use the `roblen` command and the Python API by hand, activate it first:
 
