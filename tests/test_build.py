@@ -307,8 +307,11 @@ def children(pid):
 def interrupted(arguments):
     """Starts roblen in a process group of its own, sends that group SIGINT, as a terminal's Ctrl-C does, once
     roblen has started a klayout PCell run, and returns the exit code and stderr."""
+    # A job started in the background inherits SIGINT ignored, and Python then never raises
+    # KeyboardInterrupt, so the child gets the default disposition back, as under a terminal.
     process = subprocess.Popen([sys.executable, "-m", "roblen.cli", *arguments], cwd=ROOT, text=True,
-                               stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, start_new_session=True)
+                               stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         for _ in range(3000):
             if process.poll() is not None or any(name.startswith("klayout") for name in children(process.pid)):
@@ -354,8 +357,13 @@ def test_interrupt_during_the_swap_lands_after_it(built, tmp_path, monkeypatch):
             os.kill(os.getpid(), signal.SIGINT)
 
     monkeypatch.setattr(os, "replace", replace)
-    with pytest.raises(KeyboardInterrupt):
-        build.main(["--out", str(out), "--only", "guardring"])
+    # pytest started in the background has SIGINT ignored, which would hide the interrupt
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            build.main(["--out", str(out), "--only", "guardring"])
+    finally:
+        signal.signal(signal.SIGINT, previous)
     assert (out / "spice" / "guardring.spice").read_text().endswith("* changed\n")
     assert sorted(path.name for path in out.iterdir()) == ["gds", "lef", "spice"]
     assert sorted(path.name for path in (out / "gds").iterdir()) == ["diffpair.gds", "guardring.gds"]
