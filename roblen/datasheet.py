@@ -34,6 +34,7 @@ PLOT_STOP_HZ = 60e9
 STYLE = {"tt": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green", "fast_hot": "tab:orange"}
 BIT_S = 100e-12
 SKIP_BITS = 8       # the eye bench's settling bits before the analysed sequence
+LONG_EYE_NOTE = "eye bench: "
 
 
 class DatasheetError(RuntimeError):
@@ -512,7 +513,9 @@ def _eye_long(folder, corner_names):
     for name in corner_names:
         log = Path(folder) / "spec" / "eye_long" / name / "command.log"
         if log.is_file():
-            found[name] = characterise.parse_figures(log.read_text(), f"the long eye at {name}")
+            # signoff's log holds the bench's notes on its segments beside the figures
+            lines = [line for line in log.read_text().splitlines() if not line.startswith(LONG_EYE_NOTE)]
+            found[name] = characterise.parse_figures("\n".join(lines), f"the long eye at {name}")
     record = read_json(Path(folder) / "run.json", "make eye") if found else None
     return found, record
 

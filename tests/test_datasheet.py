@@ -7,6 +7,7 @@ import numpy
 import pytest
 
 from roblen import characterise, datasheet
+from roblen.characterise import CharacteriseError
 from roblen.datasheet import DatasheetError, SignoffRun
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -291,7 +292,7 @@ def test_mismatch_table_refuses_a_figure_without_statistics():
 def test_long_eye_results_without_their_run_record_fail(tmp_path):
     folder = tmp_path / "spec" / "eye_long" / "tt"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("rise_ps = 13\n")
+    (folder / "command.log").write_text("eye bench: VDDC on: 32 segments with a lead-in of 16 bits\nrise_ps = 13\n")
     with pytest.raises(DatasheetError, match="run make eye"):
         datasheet._eye_long(tmp_path, CORNERS)
     (tmp_path / "run.json").write_text('{"command": "make eye", "commit": "abc"}')
@@ -301,3 +302,12 @@ def test_long_eye_results_without_their_run_record_fail(tmp_path):
 
 def test_no_long_eye_gives_no_figure(tmp_path):
     assert datasheet._eye_long(tmp_path, CORNERS) == ({}, None)
+
+
+def test_long_eye_log_with_a_line_that_is_no_figure_or_note_fails(tmp_path):
+    folder = tmp_path / "spec" / "eye_long" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("rise_ps = 13\nTraceback (most recent call last):\n")
+    (tmp_path / "run.json").write_text('{"command": "make eye", "commit": "abc"}')
+    with pytest.raises(CharacteriseError, match="cannot read the line"):
+        datasheet._eye_long(tmp_path, CORNERS)
