@@ -346,7 +346,7 @@ def plot_mixed(path, title, index, on, off, credit, limit=None):
     if limit is not None:
         axes.axhline(limit, color="black", linewidth=0.8, linestyle=":")
     axes.set_title(title)
-    axes.set_xlim(PLOT_START_HZ / 1e9, PLOT_STOP_HZ / 1e9)
+    axes.set_xlim(PLOT_START_HZ, PLOT_STOP_HZ)     # scikit-rf plots in Hz and labels the ticks in GHz
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.subplots_adjust(bottom=0.2)

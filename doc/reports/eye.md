@@ -66,7 +66,18 @@ The ratio exceeds the three cores. The whole run's ngspice took 1876 s for 32781
 
 ## make eye on the block
 
-`make eye` runs eye_long on dlc6 with `-j 1 -D jobs=$(CORES)`, so the corners run one after another, and each corner's 64 runs (32 for each drain state) go CORES at a time. We did not run it. The PRBS 7 runs above give the time a bit that the estimate uses:
+`make eye` runs eye_long on dlc6 with `-j 1 -D jobs=$(CORES)`, so the corners of EYE_CORNERS (every locked corner unless given) run one after another, and each corner's 64 runs (32 for each drain state) go CORES at a time. It writes the command and the tree's commit to build/benches/eye_long/run.json, which the datasheet names.
+
+We ran it at tt only, as `signoff sim signoff/dlc6.toml eye_long --corner tt -j 1 -D jobs=5 --out build/benches/eye_long`, the command that `make eye EYE_CORNERS=tt CORES=5` gives. It ran on a clean clone of d66bff9 with benches/eye.py and benches/templates/eye.sp.j2 as committed in fc0cfa6, and signoff/dlc6.toml as in fc0cfa6 apart from a comment and the bench's minutes (900 in place of 3000). It took 85 min on five cores (392 min of CPU), with other runs sharing the machine:
+
+| VDDC | rise time (ps) | eye height (mV) | eye width (ps) | delay (ps) | settling, longest (ps) | offsets, largest (uV) |
+|---|---|---|---|---|---|---|
+| on | 13.39 | 94.18 | 99.91 | 36 | 494.5 | 1.12 |
+| 0 V | 13.58 | 94.15 | 99.88 | 35 | 461.0 | 1.12 |
+
+From the joins on, neighbouring runs agreed within 0.16 uV. The 2^7-1 eye of the sign-off run at tt gives 13.39 ps and 94.19 mV, so the long sequence adds no pattern that closes the eye further.
+
+The other corners were not run. The PRBS 7 runs above give the time a bit that the estimate uses:
 
 | corner | VDDC on (s a bit) | VDDC at 0 V (s a bit) |
 |---|---|---|
@@ -75,9 +86,9 @@ The ratio exceeds the three cores. The whole run's ngspice took 1876 s for 32781
 | fast_cold | 0.35 | 0.38 |
 | fast_hot | 0.41 | 0.34 |
 
-Each figure is the time from writing the deck of one whole run of 141 bits to its waveform, with other runs beside it on the machine. A segment of the slow_hot run at 0 V alone took 3.77 s a bit (234 s for 62 bits), with 1.8 times the time points of VDDC on. Each drain state simulates 33401 bits with the lead-ins and overlaps. At 0.45 s a bit, one of the easy corners then takes about 63 min on 8 cores. At slow_hot the runs at 0 V take about 66 min each at 3.8 s a bit, so that corner takes about 4.9 h. The whole `make eye` on 8 otherwise idle cores is thus about 8 h, between 6 and 9 h for the spread of the figures above. A whole 2^15-1 run at slow_hot with VDDC at 0 V would take about 35 h. The bench's minutes (3000) cover a single core at slow_hot (about 40 h). The ngspice time-out of a run stays at 900 s for every 141 bits, which leaves a factor of 1.7 over a run at slow_hot and 0 V.
+Each figure is the time from writing the deck of one whole run of 141 bits to its waveform, with other runs beside it on the machine. A segment of the slow_hot run at 0 V alone took 3.77 s a bit (234 s for 62 bits), with 1.8 times the time points of VDDC on. Each drain state simulates 33401 bits with the lead-ins and overlaps. At 0.45 s a bit, one of the easy corners then takes about 63 min on 8 cores, which the 85 min of tt on five shared cores bears out. At slow_hot the runs at 0 V take about 66 min each at 3.8 s a bit, so that corner takes about 4.9 h. The whole `make eye` on 8 otherwise idle cores is thus about 8 h, between 6 and 9 h for the spread of the figures above. A whole 2^15-1 run at slow_hot with VDDC at 0 V would take about 35 h. The bench's minutes (3000) cover a single core at slow_hot (about 40 h). The ngspice time-out of a run stays at 900 s for every 141 bits, which leaves a factor of 1.7 over a run at slow_hot and 0 V.
 
 ## Not run
 
-- `make eye` on the block, which the estimate above replaces.
+- `make eye` on the block at slow_hot, fast_cold and fast_hot, which the estimate above replaces. It stands in signoff/pending.
 - `make eye-check` at corners other than tt, or with VDDC at 0 V on lcsection. At PRBS 7 the block ran whole against segmented at every corner and in both drain states.
