@@ -538,7 +538,7 @@ def write(inputs, out, runs, jobs, command):
     results = own_runs(Path(runs), jobs, configuration)
 
     out.mkdir(parents=True, exist_ok=True)
-    signoff_credit = f"signoff run signoff/dlc6.toml on commit {tree}"
+    signoff_credit = f"signoff run signoff/dlc6.toml of the build in this tree, datasheet on commit {tree}"
     own_credit = f"{command} on commit {tree}"
 
     # S-parameters and Touchstone files
@@ -668,15 +668,17 @@ parasitics, with the coupling between windings added by the benches.
 
 | what | command | commit |
 |---|---|---|
-| specification table, drains-on curves, power, Touchstone files | `signoff run signoff/dlc6.toml` (verdict {run.report['verdict']}) | {tree} |
+| specification table, drains-on curves, power, Touchstone files | `signoff run signoff/dlc6.toml` (verdict {run.report['verdict']}) | the build in the tree of {tree} |
 | VDDC at 0 V, noise figure against frequency, eye at tt | `{own_credit.split(' on commit ')[0]}` | {tree} |
 | mismatch | `{mc['command']}` ({mc['samples']} samples, seed {mc['seed']}) | {mc['commit']} |
 | crossings | {', '.join(f'`{command}`' for command in crossing_commands)} | {', '.join(sorted({record['commit'] for record in crossings}))} |
 | kit corners | {', '.join(f'`{command}`' for command in bench_commands)} | {', '.join(sorted({record['commit'] for record in benches}))} |
 {long_row}
-The sign-off run and the datasheet's own runs are of the build in this tree, whose commit was read when the datasheet
-was written. The datasheet refuses a report.json whose hashes of build/pex/dlc6.spice and build/gds/dlc6.gds differ
-from those of the build. The mismatch, crossing and kit-corner runs name the commit that they ran on.
+The sign-off run is of the build in this tree, and the datasheet's own runs ran on that build when the datasheet was
+written. The commit is the tree's at that time, because report.json does not name one. The datasheet refuses a
+report.json whose hashes of build/pex/dlc6.spice and build/gds/dlc6.gds differ from those of the build. The
+mismatch, crossing, kit-corner and long-eye runs name the commit that they ran on, with "+ changes" for a tree that
+differed from it (the long eye's changes are described in doc/reports/eye.md).
 
 ## Specification at every corner
 
