@@ -311,3 +311,42 @@ def test_long_eye_log_with_a_line_that_is_no_figure_or_note_fails(tmp_path):
     (tmp_path / "run.json").write_text('{"command": "make eye", "commit": "abc"}')
     with pytest.raises(CharacteriseError, match="cannot read the line"):
         datasheet._eye_long(tmp_path, CORNERS)
+
+
+# THE COMMITTED DATASHEET
+
+FIXTURES = ROOT / "tests" / "fixtures" / "datasheet"
+DATASHEET = ROOT / "doc" / "datasheet"
+
+
+def fixture_run():
+    values, units = datasheet.read_values(FIXTURES / "values.csv")
+    return SignoffRun(FIXTURES, json.loads((FIXTURES / "report.json").read_text()), values, units)
+
+
+def test_committed_datasheet_table_is_the_run_s_own():
+    """Every figure of the table at the four corners against the values.csv of the run that made it."""
+    run = fixture_run()
+    text = (DATASHEET / "dlc6.md").read_text()
+    rows = [row for row in characterise.rows() if not row.samples and row.bench != "dlc6"]
+    assert datasheet.check_table(text, run.values, CORNERS) == len(rows) * len(CORNERS)
+
+
+def test_committed_datasheet_worst_figures_are_report_json_s():
+    run = fixture_run()
+    found = datasheet.entries(run, characterise.rows(), CORNERS)
+    datasheet.check_against_report(found, run.report)
+    text = (DATASHEET / "dlc6.md").read_text()
+    assert datasheet.corner_table(found, CORNERS) in text
+    assert datasheet.sample_table(found) in text
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_touchstone_file_is_the_run_s_own(corner):
+    network = datasheet.read_touchstone(DATASHEET / f"dlc6_{corner}.s4p")
+    assert len(network.f) == 120 and network.f[0] == pytest.approx(0.5e9) and network.f[-1] == pytest.approx(60e9)
+    frequency, matrix = datasheet.mixed(network)
+    gain = float(datasheet.decibels(matrix[1, 1, 0]))
+    assert frequency[1] == pytest.approx(1e9)
+    assert gain == pytest.approx(fixture_run().values["passband_gain"][corner], abs=1e-3)
+    assert (DATASHEET / f"dlc6_{corner}.s4p").read_text().startswith(f"! dlc6 at {corner}, drains on")
