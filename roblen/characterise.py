@@ -169,7 +169,7 @@ def run_bench(bench, corner, netlist, folder, extra=""):
 
 
 def run_many(jobs, workers):
-    """Runs (key, bench, corner, netlist, folder) jobs on workers threads; the first failure stops the rest."""
+    """Runs (key, bench, corner, netlist, folder[, extra]) jobs on workers threads; the first failure stops the rest."""
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_bench, *job[1:]): job[0] for job in jobs}
@@ -275,7 +275,7 @@ def specification_benches(limits=corners.LIMITS):
     return tuple(names)
 
 
-def _jobs(text):
+def jobs_count(text):
     try:
         value = int(text)
     except ValueError:
@@ -304,7 +304,7 @@ def bench_main(argv=None):
     parser.add_argument("--out", default="build/bench")
     args = parser.parse_args(argv)
     try:
-        jobs = _jobs(args.jobs)
+        jobs = jobs_count(args.jobs)
         corner = corners.resolve(args.corner, args.res, args.cap, args.vdd, args.temp)
         figures, judged = characterise(corner, specification_benches(), jobs, args.out,
                                        command=" ".join(["roblen bench", *(argv if argv is not None else sys.argv[1:])]))
@@ -327,7 +327,7 @@ def crossings_main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     args = parser.parse_args(argv)
     try:
-        jobs = _jobs(args.jobs)
+        jobs = jobs_count(args.jobs)
         chosen = [corners.resolve(name, **overrides) for name, overrides in CROSSINGS]
         benches, netlist = configuration()
         work = [((corner.name, bench), benches[bench], corner, netlist, Path(args.out) / corner.name / bench)

@@ -1,7 +1,6 @@
 """roblen datasheet: dlc6's datasheet, its plots and Touchstone files, from a sign-off run and the characterisation runs."""
 
 import argparse
-import concurrent.futures
 import csv
 import hashlib
 import json
@@ -260,12 +259,7 @@ def own_runs(runs, jobs, netlist_benches):
         work.append(((name, "sp_off"), benches["sp"], corner, netlist, runs / name / "sp_off", "--vddc off"))
         work.append(((name, "noise"), benches["noise"], corner, netlist, runs / name / "noise", "--spectrum"))
     work.append((("tt", "eye"), benches["eye"], table["tt"], netlist, runs / "tt" / "eye", "--vddc both"))
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(characterise.run_bench, *job[1:]): job[0] for job in work}
-        for future in concurrent.futures.as_completed(futures):
-            results[futures[future]] = future.result()
-    return results
+    return characterise.run_many(work, jobs)
 
 
 # NETWORKS
@@ -800,7 +794,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = " ".join(["roblen datasheet", *(argv if argv is not None else sys.argv[1:])])
     try:
-        jobs = characterise._jobs(args.jobs)
+        jobs = characterise.jobs_count(args.jobs)
         inputs = Inputs(Path(args.signoff), Path(args.mc), Path(args.crossings), Path(args.bench), Path(args.eye_long))
         path = write(inputs, args.out, args.runs, jobs, command)
     except (DatasheetError, CharacteriseError, CornerError, provenance.ProvenanceError) as error:

@@ -12,8 +12,9 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import coupling, inductance, kit, units
+from . import characterise, coupling, inductance, kit, units
 from .cells.base import CellError
+from .corners import Corner, CornerError
 from .cells.inductor import OVERHANG_UM, Winding
 from .cells.mim import MimArray
 from .cells.rppd import RppdTerm
@@ -423,24 +424,14 @@ def corners(path=LIMITS):
 
 
 def header(corner, pdk_root=None):
-    """The ngspice header that signoff writes for a corner: the kit's libraries, temperature and parameters."""
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    models = Path(root) / kit.NAME / "libs.tech" / "ngspice" / "models"
-    process = corner["process"]
-    lines = [f"* {corner['name']}",
-             f".lib {models}/cornerMOSlv.lib mos_{process}",
-             f".lib {models}/cornerMOShv.lib mos_{process}",
-             f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
-             f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
-             f".lib {models}/cornerHBT.lib hbt_typ",
-             f".lib {models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
-             f".temp {corner['temp']:g}",
-             f".param vdd={corner['vdd']:g}"]
-    lines += [f".param {name}={value:g}" for name, value in corner.get("params", {}).items()]
-    lines.append(f'.include "{MODEL}"')
-    return "\n".join(lines) + "\n"
+    """The ngspice header that signoff writes for a locked corner's table entry."""
+    entry = Corner(corner["name"], corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"),
+                           float(corner["vdd"]), float(corner["temp"]),
+                           tuple((name, float(value)) for name, value in corner.get("params", {}).items()))
+    try:
+        return entry.header(pdk_root=pdk_root, model=MODEL)
+    except CornerError as error:
+        raise StudyError(str(error)) from None
 
 
 # RUNS
@@ -460,28 +451,12 @@ VARIANTS = {
     "w_halved": Variant("w_halved", w_scale=0.5),
 }
 
-FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
-
-
 def parse_figures(text, source):
     """The 'name = number' lines of a bench's output; a line that does not parse fails."""
-    values = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise StudyError(f"{source}: cannot read the line {line.strip()!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise StudyError(f"{source}: {match.group(1)} = {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{source}: {match.group(1)} = {match.group(2)} is not finite")
-        values[match.group(1)] = value
-    if not values:
-        raise StudyError(f"{source}: the bench printed no figure")
-    return values
+    try:
+        return characterise.parse_figures(text, source)
+    except characterise.CharacteriseError as error:
+        raise StudyError(str(error)) from None
 
 
 def run_bench(bench, line, corner, folder, python=None, extra=()):
