@@ -1,4 +1,4 @@
-import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,18 +7,20 @@ from roblen import corners
 from roblen.corners import CornerError
 
 ROOT = Path(__file__).resolve().parent.parent
-HEADERS = ROOT / "tests" / "fixtures" / "headers"
 CASES = ROOT / "tests" / "cases" / "characterise"
-
-# the machine and tree on which signoff wrote the fixture headers
-SIGNOFF_PDK_ROOT = "/opt/pdk"
-SIGNOFF_MODEL = "/work/main/models/inductor.spice"
+LOCKED = ["tt", "slow_hot", "fast_cold", "fast_hot"]
 
 
-def signoff_header(name):
-    text = (HEADERS / f"{name}.spice").read_text()
-    return text.replace(SIGNOFF_PDK_ROOT + "/", os.environ["PDK_ROOT"].rstrip("/") + "/").replace(
-        SIGNOFF_MODEL, str(corners.MODEL))
+@pytest.fixture(scope="module")
+def signoff_headers(tmp_path_factory):
+    """The headers that signoff itself writes for the op bench at every locked corner and two samples at tt."""
+    out = tmp_path_factory.mktemp("signoff")
+    assert (ROOT / "build" / "pex" / "dlc6.spice").is_file(), "run make build extract first"
+    result = subprocess.run(["signoff", "sim", "signoff/dlc6.toml", "op", "--corner", ",".join(LOCKED), "--samples", "2",
+                             "--seed", "7", "-j", "2", "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=900)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return {folder.name: (folder / "header.spice").read_text() for folder in (out / "spec" / "op").iterdir()}
 
 
 def fake_kit(tmp_path, mos="", res="", cap=""):
@@ -32,15 +34,15 @@ def fake_kit(tmp_path, mos="", res="", cap=""):
 
 # HEADER
 
-@pytest.mark.parametrize("name", ["tt", "slow_hot", "fast_cold", "fast_hot"])
-def test_header_of_every_locked_corner_equals_signoff_s(name):
-    assert corners.locked()[name].header() == signoff_header(name)
+@pytest.mark.parametrize("name", LOCKED)
+def test_header_of_every_locked_corner_equals_signoff_s(signoff_headers, name):
+    assert corners.locked()[name].header() == signoff_headers[name]
 
 
-def test_header_of_a_mismatch_sample_differs_from_signoff_s_only_in_its_sections():
+def test_header_of_a_mismatch_sample_differs_from_signoff_s_only_in_its_sections(signoff_headers):
     """signoff's sample header swaps in the _mismatch sections; ours keeps the nominal ones and the seed."""
     ours = corners.locked()["tt"].header(seed=70001).splitlines()
-    theirs = signoff_header("tt_sample_70001").splitlines()
+    theirs = signoff_headers["tt_sample_70001"].splitlines()
     differing = [(a, b) for a, b in zip(ours, theirs) if a != b]
     assert len(ours) == len(theirs)
     assert [b.split()[-1] for _, b in differing[1:]] == ["mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch",

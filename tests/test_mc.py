@@ -175,7 +175,7 @@ def test_sample_numbers_follow_signoff():
 
 
 def test_one_sample_asks_signoff_for_two():
-    command = mc.signoff_command(1, 3, 2, "/tmp/out")
+    command = mc.signoff_command(1, 3, 2, "build/mc")
     assert command[command.index("--samples") + 1] == "2"
     assert command[command.index("--seed") + 1] == "3"
 
@@ -183,7 +183,7 @@ def test_one_sample_asks_signoff_for_two():
 # SIGNOFF'S OUTPUT
 
 DONE = "sp tt: bw_ghz=45.8\nrow bandwidth, met: 45.8 GHz (at least 20) at tt\nrow bandwidth_1db, missed: 29 GHz\n" \
-       "Not a sign-off. Extracted netlists; runs in /tmp/x/spec\n"
+       "Not a sign-off. Extracted netlists; runs in build/mc/signoff/spec\n"
 
 
 def test_signoff_output_that_ran_every_sample_is_taken():

@@ -22,7 +22,7 @@ NETS = ["inp", "inn", "outp", "outn", "vdd", "vddc", "0"]
 
 # REFERENCE
 # The sp bench on the schematic netlist through signoff, at tt:
-#   signoff sim signoff/dlc6.toml sp --corner tt --schematic --out /tmp/xsch_ref/sp
+#   signoff sim signoff/dlc6.toml sp --corner tt --schematic
 # on commit 3e58f60 printed gain_1g_db = -0.54106 and bw_ghz = 58.4437. Both runs read the same
 # spice/dlc6.spice and coupling table, so they agree to rounding, and a rebuilt view moves both.
 REFERENCE = {"gain_1g_db": -0.54106, "bw_ghz": 58.4437}

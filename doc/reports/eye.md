@@ -45,7 +45,7 @@ The offset of a run is taken as constant over the run. This holds for the DC blo
 
 ## Whole against segmented
 
-`make eye-check CORES=3 EYE_CHECK=/tmp/eyew/eye_check` ran on the uncommitted tree on top of d66bff9 (EYE_CHECK moved the output out of build/). It runs `signoff sim signoff/dlc6.toml eye_long --corner tt` on lcsection with VG = 0.6 V and VDDC on, first with the whole stream in one ngspice run, then in 32 runs of 1035 to 1046 bits, three at a time:
+`make eye-check CORES=3`, with EYE_CHECK naming a folder outside build/, ran on the uncommitted tree on top of d66bff9. It runs `signoff sim signoff/dlc6.toml eye_long --corner tt` on lcsection with VG = 0.6 V and VDDC on, first with the whole stream in one ngspice run, then in 32 runs of 1035 to 1046 bits, three at a time:
 
 | figure | whole | segmented | difference | tolerance |
 |---|---|---|---|---|
