@@ -206,7 +206,7 @@ The sp bench is also drawn in xschem, for work that starts from a schematic. xsc
 
 The committed files hold no path of this machine. The kit is reached through $PDK_ROOT, which ngspice expands. The inductor model and the block's netlist are named from the project root, which the run's .spiceinit adds to ngspice's sourcepath, and the K lines from the netlist folder. xschem needs the folder .xschem under HOME, and CI starts with an empty HOME, so the target and every test that runs xschem make it first. A missing xschem fails the tests.
 
-We compared the xschem run with the sp bench on the schematic netlist through signoff, on commit 3e58f60 with this work uncommitted. `make xschem` was run in a copy of the tree, because build/ was shared, and the reference was `signoff sim signoff/dlc6.toml sp --corner tt --schematic`.
+We compared the xschem run with the sp bench on the schematic netlist through signoff, on the uncommitted tree on top of 3e58f60. `make xschem` ran in a copy of that tree, and the reference was `signoff sim signoff/dlc6.toml sp --corner tt --schematic`.
 
 | figure | make xschem | signoff sim, schematic, tt |
 |---|---|---|
