@@ -79,7 +79,7 @@ The tolerances are tight enough that a factor of 2 fails by far: 0.01 GHz on the
 
 - sp reduces the four single-ended ports with scikit-rf's se2gmm. That function pairs neighbouring ports, so the bench orders them INP, INN, OUTP, OUTN before the reduction, and a test on a one-sided stage holds the direction of S21. A magnitude below 1e-6 reads as -120 dB, so a balanced netlist prints a conversion of 120 dB. A line that stays within 3 dB of its 1 GHz value up to 60 GHz fails the run, because its bandwidth lies beyond the sweep.
 - noise holds each source resistor at 290 K with dtemp = 16.85 C less the corner's temperature. The resistor's temp parameter does not do this in ngspice 45 (temp = 16.85 gave 317 K at 27 C and at 125 C). The bench reads back the circuit's and each source's temperature and fails when they differ. The load is noiseless.
-- startup runs an operating point with the supplies at their value, then the 20 ns transient with uic, supplies ramped from 0 V over 1 ns and the DC blocks started at their operating-point voltage. It probes each gate of the line (the four ports and every other sg13_lv_nmos gate net of the cell) at the 5 ns kick. Its transient runs with abstol = 100 pA. With ngspice's 1 pA the block at the kit's mos_ss section (27 C, 1.2 V, typical passives) cut its steps after about 12 ns, with the line settled to tens of nV, and the run passed the bench's 15-minute time-out (`roblen bench --corner mos_ss` on commit 942b067). With 100 pA it finished in 51 s and the late swing was 6.7e-06 mV. 100 pA is 5 uV across a 50 Ohm port, against the row's 1 mV, and the growing and damped tanks of tests/test_startup.py still fail and pass the row.
+- startup runs an operating point with the supplies at their value, then the 20 ns transient with uic, supplies ramped from 0 V over 1 ns and the DC blocks started at their operating-point voltage. It probes each gate of the line (the four ports and every other sg13_lv_nmos gate net of the cell) at the 5 ns kick. Its transient runs with abstol = 100 pA. With ngspice's 1 pA the block at the kit's mos_ss section (27 C, 1.2 V, typical passives) cut its steps after about 12 ns, with the line settled to tens of nV, and the run passed the bench's 15-minute time-out (`make bench CORNER=mos_ss` on the uncommitted tree on top of 3e58f60). The same deck with abstol = 100 pA, run alone in ngspice, finished in 51 s. On a clean clone of 357e231 `make bench CORNER=mos_ss` then met every binding row, with a late swing of 6.46e-06 mV. 100 pA is 5 uV across a 50 Ohm port, against the row's 1 mV, and the growing and damped tanks of tests/test_startup.py still fail and pass the row.
 - eye aligns the output to the input by cross-correlation, takes the settled one and zero levels from bits that end three equal bits, and averages the 10-90 % rise over every edge from three zeros to three ones. The eye height is the inner opening at the best phase and the width the span of phases over which it stays open.
 
 ## Run times
