@@ -377,6 +377,17 @@ def read_waveform(path):
     return rows[:, 0], rows[:, 1]
 
 
+def read_noise_curve(path):
+    """The noise bench's frequency and noise figure columns, under their header line."""
+    try:
+        rows = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path} cannot be read: {error}") from None
+    if rows.shape[1] != 2 or len(rows) < 2 or not numpy.all(numpy.isfinite(rows)):
+        raise DatasheetError(f"{path} does not hold two finite columns of two or more frequencies")
+    return rows
+
+
 def plot_eyes(path, waveforms, credit):
     """Each waveform folded over two bit times, centred on the line's delay."""
     pyplot = _figure()
@@ -566,7 +577,7 @@ def write(inputs, out, runs, jobs, command):
     # noise
     curves = {}
     for name in names:
-        rows = numpy.loadtxt(Path(runs) / name / "noise" / "noise_figure.txt", skiprows=1, ndmin=2)
+        rows = read_noise_curve(Path(runs) / name / "noise" / "noise_figure.txt")
         curves[name] = (rows[:, 0], rows[:, 1])
         at_ten = rows[numpy.argmin(numpy.abs(rows[:, 0] - 10e9)), 1]
         if abs(at_ten - run.values["noise_figure"][name]) > 1e-3:

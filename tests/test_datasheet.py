@@ -350,3 +350,24 @@ def test_committed_touchstone_file_is_the_run_s_own(corner):
     assert frequency[1] == pytest.approx(1e9)
     assert gain == pytest.approx(fixture_run().values["passband_gain"][corner], abs=1e-3)
     assert (DATASHEET / f"dlc6_{corner}.s4p").read_text().startswith(f"! dlc6 at {corner}, drains on")
+
+
+# NOISE CURVE
+
+def test_noise_curve_is_read_under_its_header(tmp_path):
+    (tmp_path / "noise_figure.txt").write_text("frequency_hz nf_db\n5e+08 0.53\n1e+09 0.55\n")
+    assert datasheet.read_noise_curve(tmp_path / "noise_figure.txt").tolist() == [[5e8, 0.53], [1e9, 0.55]]
+
+
+@pytest.mark.parametrize("text", ["frequency_hz nf_db\n5e+08 0.53\n1e+09 high\n", "frequency_hz nf_db\n5e+08 0.53\n",
+                                  "frequency_hz nf_db\n5e+08 0.53 1\n1e+09 0.55 1\n",
+                                  "frequency_hz nf_db\n5e+08 nan\n1e+09 0.55\n"])
+def test_garbled_noise_curve_fails(tmp_path, text):
+    (tmp_path / "noise_figure.txt").write_text(text)
+    with pytest.raises(DatasheetError):
+        datasheet.read_noise_curve(tmp_path / "noise_figure.txt")
+
+
+def test_missing_noise_curve_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot be read"):
+        datasheet.read_noise_curve(tmp_path / "noise_figure.txt")
