@@ -727,8 +727,9 @@ Drains on (solid) and VDDC at 0 V (dashed), from 0.1 to 60 GHz at the four corne
 
 ![Sdd22](sdd22.png)
 
-The mode conversion of the nominal block lies at rounding level, because its two sides are drawn as mirrors. Under
-mismatch it is the mode_conversion_mc row above.
+The two sides are drawn as mirrors, but their extracted parasitics differ slightly, so the nominal block's |Scd21|
+reaches -68.7 dB from 0.5 to 20 GHz and -57.3 dB from 0.5 to 60 GHz (at 55.5 GHz) at its worst corner, fast_cold,
+read from the Touchstone files below. Under mismatch it is the mode_conversion_mc row above, read from 0.1 to 20 GHz.
 
 ![Scd21](scd21.png)
 
