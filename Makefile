@@ -55,6 +55,7 @@ test:
 
 signoff: build extract
 	signoff run signoff/dlc6.toml
+	signoff run signoff/flash3.toml
 
 # BENCHES
 # the line that make section holds: one section, fed at VG

@@ -2,7 +2,7 @@
 
 roblen is a Python library of typed layout primitives for the IHP SG13G2 1.2 V NMOS devices, and the blocks that we build from them. The first block is dlc6, a differential NMOS-only distributed loss-compensation line with six sections for the front end of an ADC-based wireline receiver. Each section is a pi of a TopMetal2 line winding between two shunt capacitances, which are mostly the gates of common-source sg13_lv_nmos devices. The drains feed a second winding that is magnetically coupled to the line winding, so at high frequency the drain current is coupled back into the line and makes up for its loss. The review of the design, with every finding and the test or run that covers it, is doc/design_review.rst. The first section's sign-off and coupling runs are in doc/reports/first-section.md, and the inductance model with its checks in doc/reports/inductance.md.
 
-This release holds the primitives and the block dlc6, drawn whole from its sizing with its own bias and supply rails and taken through layout, our own extraction and `signoff`. The arrangement study (doc/reports/arrangement-study.md) chose how the drain windings couple into the line, the bias comparison (doc/reports/bias-comparison.md) chose the replica bias, and `roblen size` wrote the result as designs/dlc6/sizing.json. The benches of the specification run on the extracted block at the four corners and the sp bench on the 40 mismatch samples. The block's design, figures and budgets are in doc/reports/block.md, and what is still open stands in signoff/pending.
+This release holds the primitives and the block dlc6, drawn whole from its sizing with its own bias and supply rails and taken through layout, our own extraction and `signoff`. The arrangement study (doc/reports/arrangement-study.md) chose how the drain windings couple into the line, the bias comparison (doc/reports/bias-comparison.md) chose the replica bias, and `roblen size` wrote the result as designs/dlc6/sizing.json. The benches of the specification run on the extracted block at the four corners and the sp bench on the 40 mismatch samples. The block's design, figures and budgets are in doc/reports/block.md, and what is still open stands in signoff/pending. The next block, flash3, a 3-bit flash quantiser on the line's nodes, has its specification locked in signoff/flash3.limits.toml but is not drawn yet, so every one of its rows, cells and faults stands in signoff/pending.
 
 ## Cells
 
@@ -167,7 +167,7 @@ The picture of lcsection was drawn with
 | signoff | 1.6 | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | xschem | 3.4 | the symbol of dlc6 and the sp testbench as a schematic |
 
-`signoff` is a tool that the project needs and does not contain. `signoff run signoff/dlc6.toml` judges what the build made, and its last line is the verdict. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and only SIGNOFF PASS is signed off. The specification's corners and rows are locked in signoff/dlc6.limits.toml, a copy of the team's lock.
+`signoff` is a tool that the project needs and does not contain. `signoff run signoff/dlc6.toml` judges what the build made, and its last line is the verdict. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and only SIGNOFF PASS is signed off. `signoff run signoff/flash3.toml` judges the quantiser in the same way, and until flash3 is drawn it ends SIGNOFF OPEN with every binding row pending. The specifications' corners and rows are locked in signoff/dlc6.limits.toml and signoff/flash3.limits.toml, copies of the team's lock.
 
 ## Make targets
 
